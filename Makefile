@@ -1,0 +1,62 @@
+# ==============================================================================
+# Makefile  Gratwin set-up, benches and sign-off
+# ==============================================================================
+
+CONFIG  := signoff/gratwin.toml
+CORNER  ?= tt
+BENCH   ?= frontend
+VENV    := build/venv
+STAMP   := build/.setup
+
+.PHONY: setup frontend bench test pending lock clean
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+# Debian packages and a Python environment for the scripts. signoff, ngspice
+# and the SKY130 kit come with the machine and are checked, not installed.
+
+$(STAMP): requirements.txt
+	command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
+	command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
+	test -f "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" || { echo "error: no sky130A kit under PDK_ROOT"; exit 1; }
+	if [ "$$(id -u)" = 0 ]; then \
+	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make rsync python3-venv >/dev/null; \
+	fi
+	mkdir -p build
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+setup: $(STAMP)
+
+# ------------------------------------------------------------------------------
+# Main job and single benches
+# ------------------------------------------------------------------------------
+
+frontend: $(STAMP)
+	signoff sim $(CONFIG) frontend --corner $(CORNER)
+
+bench: $(STAMP)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+# The whole run, then the list of what is not met or not built yet.
+
+test: $(STAMP)
+	signoff run $(CONFIG); status=$$?; \
+	echo; echo "Pending (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
+	exit $$status
+
+pending:
+	grep -vE '^\s*(#|$$)' signoff/pending
+
+# Refreshes the project's copy of the locked limits from the shared folder.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+	signoff lock
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,45 @@
+brownout: weak field, the tag loads 1 mA whenever reset is released
+* ==============================================================================
+* brownout.sp  Reset against dropout at the bottom of the field range
+* ==============================================================================
+
+* The tag sets RANGE 0.5 us after release and ramps 1 mA in over 1 us. It drops
+* both when reset asserts. VOUT must stay at or above 1.10 V while RST_N is high.
+
+.include circuits/gratwin.spice
+.include benches/field.inc
+.include benches/tag.inc
+
+* reference behind 10 kohm
+vref_src vref_s 0 {vref}
+rvref    vref_s VREF 10k
+
+xfield LA LB 0 field amp={amp} ton=0 trise=1u
+
+xtop LA LB VRECT VOUT VREF RANGE RST_N 0 gratwin
+xtag VOUT RANGE RST_N 0 tag follow=1 heavy=1 iload=1m
+
+.save v(VRECT) v(VOUT) v(RST_N)
+.tran 1n 40u 0 1n
+
+.control
+run
+
+* VOUT while released; RST_N above half of VOUT counts as released
+let released = v(RST_N) > 0.5*v(VOUT)
+let releases = 0
+let t_first  = -1
+meas tran t_first when v(RST_N)=0.6 rise=1
+if t_first > 0
+  let releases = 1
+end
+echo "releases = $&releases"
+if releases > 0
+  let vout_released = v(VOUT) + 10*(1 - released)
+  let vout_min_released = vecmin(vout_released)
+  echo "vout_min_released = $&vout_min_released"
+else
+  echo "note: reset never released, so the tag never drew its load"
+end
+.endc
+.end

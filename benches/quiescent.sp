@@ -1,0 +1,38 @@
+quiescent: front-end current with no load, VRECT forced at 1.55 V
+* ==============================================================================
+* quiescent.sp  Quiescent current, no load, VRECT at 1.55 V
+* ==============================================================================
+
+.include circuits/gratwin.spice
+.include benches/field.inc
+.include benches/tag.inc
+
+* forced rectified node
+vforce force 0 1.55
+rforce force VRECT 1
+
+* reference behind 10 kohm
+vref_src vref_s 0 {vref}
+rvref    vref_s VREF 10k
+
+* no field, coil network still attached
+xfield LA LB 0 field amp=0
+
+xtop LA LB VRECT VOUT VREF RANGE RST_N 0 gratwin
+xtag VOUT RANGE RST_N 0 tag follow=0 heavy={heavy} iload=0
+
+.save v(VRECT) v(VOUT) i(vforce)
+.tran 10n 40u
+
+.control
+run
+let iq = -1
+meas tran iq avg i(vforce) from=30u to=40u
+if iq = -1
+  echo "error: quiescent current not measured"
+else
+  let current_ua = -iq*1e6
+  echo "current_ua = $&current_ua"
+end
+.endc
+.end

@@ -1,0 +1,59 @@
+regulation: LDO output at no load and at the range limit, with 1 us edges
+* ==============================================================================
+* regulation.sp  Load regulation and step response at the field amplitude
+* ==============================================================================
+
+* Field-on at t = 0 in the light range. RANGE follows heavy, and the IP holds
+* the light range until reset releases. The range's limit (1 mA heavy, 50 uA
+* light) ramps in at 16 us and out at 22 us, with 1 us edges.
+
+.include circuits/gratwin.spice
+.include benches/field.inc
+.include benches/tag.inc
+
+* reference behind 10 kohm
+vref_src vref_s 0 {vref}
+rvref    vref_s VREF 10k
+
+xfield LA LB 0 field amp={amp} ton=0 trise=1u
+
+xtop LA LB VRECT VOUT VREF RANGE RST_N 0 gratwin
+xtag VOUT RANGE RST_N 0 tag follow=0 heavy={heavy} iload={50u + 950u*heavy} tload=16u tload_off=22u
+
+.save v(VRECT) v(VOUT) v(RST_N)
+.tran 1n 27u 0 1n
+
+.control
+run
+
+let t_release = -1
+meas tran t_release when v(RST_N)=0.6 rise=1
+if t_release < 0 | t_release > 13u
+  echo "error: reset not released by 13 us, so the load would meet an IP in reset"
+else
+  let vout_idle = -1
+  let vout_full = -1
+  let vout_min  = -1
+  let vout_max  = -1
+  let rst_n_min = -99
+  let vrect_full = -1
+  meas tran vout_idle  avg v(VOUT)  from=14u to=16u
+  meas tran vout_full  avg v(VOUT)  from=20u to=22u
+  meas tran vrect_full avg v(VRECT) from=20u to=22u
+  meas tran vout_min   min v(VOUT)  from=16u to=27u
+  meas tran vout_max   max v(VOUT)  from=16u to=27u
+  let t_held = t_release + 1u
+  meas tran rst_n_min  min v(RST_N) from=$&t_held to=27u
+  if vout_idle < 0 | vout_full < 0 | vout_min < 0 | rst_n_min < -90
+    echo "error: a regulation measure failed"
+  else
+    echo "vout = $&vout_idle"
+    echo "vout = $&vout_full"
+    echo "vout_min = $&vout_min"
+    echo "vout_max = $&vout_max"
+    echo "vrect_loaded = $&vrect_full"
+    echo "rst_n_min = $&rst_n_min"
+  end
+end
+.endc
+.end

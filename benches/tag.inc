@@ -1,0 +1,37 @@
+* ==============================================================================
+* tag.inc  Tag core seen from the front end: RANGE, reset and load
+* ==============================================================================
+
+* RANGE is driven by a buffer on VOUT behind 1 kohm with 10 ns edges, so it
+* never drives the pin above VOUT. RST_N drives the tag's reset inverter.
+* follow = 0: RANGE at heavy from the start, load iload ramped in at tload and
+*             out at tload_off, 1 us edges.
+* follow = 1: the tag waits for reset release, sets RANGE at heavy 0.5 us
+*             later and ramps iload in over the next 1 us; it drops both
+*             again at the same rate when reset asserts.
+
+.subckt tag VOUT RANGE RST_N VSS params: follow=0 heavy=0 iload=0 tload=0 tload_off=1
+
+* reset input of the tag
+xrst RST_N VSS VSS VOUT VOUT rst_b sky130_fd_sc_hd__inv_1
+
+* time since release, 1 V/us, held between 0 and 2
+barm VSS arm i = 'v(RST_N) > 0.5*v(VOUT) && v(VOUT) > 0.8
++                 ? (v(arm) < 2 ? 1u : 0) : (v(arm) > 0 ? -1u : 0)'
+carm arm VSS 1p
+
+* range command, 10 ns edges
+bsel_cmd sel_cmd VSS v = 'heavy*(follow > 0.5 ? (v(arm) > 0.5 ? 1 : 0) : 1)'
+rsel     sel_cmd sel 10k
+csel     sel     VSS 1p
+
+* RANGE buffer
+brange rdrv VSS v = 'v(VOUT)*v(sel)'
+rrange rdrv RANGE 1k
+
+* load current
+bload VOUT VSS i = 'iload*(follow > 0.5
++                  ? min(max(v(arm) - 1, 0), 1)
++                  : min(max((time-tload)/1u, 0), 1) - min(max((time-tload_off)/1u, 0), 1))'
+
+.ends tag
