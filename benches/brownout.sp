@@ -25,18 +25,12 @@ xtag VOUT RANGE RST_N 0 tag follow=1 heavy=1 iload=1m
 .control
 run
 
-* VOUT while released; RST_N above half of VOUT counts as released
-let released = v(RST_N) > 0.5*v(VOUT)
-let releases = 0
-let t_first  = -1
-meas tran t_first when v(RST_N)=0.6 rise=1
-if t_first > 0
-  let releases = 1
-end
+* VOUT while released; RST_N above 0.6 V counts as released
+let released = v(RST_N) gt 0.6
+let releases = vecmax(released)
 echo "releases = $&releases"
-if releases > 0
-  let vout_released = v(VOUT) + 10*(1 - released)
-  let vout_min_released = vecmin(vout_released)
+if releases gt 0.5
+  let vout_min_released = vecmin(v(VOUT) + 10*(1 - released))
   echo "vout_min_released = $&vout_min_released"
 else
   echo "note: reset never released, so the tag never drew its load"

@@ -26,35 +26,29 @@ xtag VOUT RANGE RST_N 0 tag follow=1 heavy=1 iload=1m
 .control
 run
 
-let t_release = -1
-meas tran t_release when v(RST_N)=0.6 rise=1
-if t_release < 0 | t_release > 20u
+* first release
+let released  = v(RST_N) gt 0.6
+let t_release = vecmin(time + 1*(1 - released))
+if t_release gt 20u
   echo "error: reset not released by 20 us, so the tag never loaded the output"
 else
   let t_from = t_release + 3u
   let t_to   = t_release + 8u
-  let vref_dc = -1
-  let vmax = -1
-  let vmin = -1
-  let range_min = -1
   meas tran vref_dc   avg v(VREF)  from=$&t_from to=$&t_to
   meas tran vmax      max v(VOUT)  from=$&t_from to=$&t_to
   meas tran vmin      min v(VOUT)  from=$&t_from to=$&t_to
   meas tran range_min min v(RANGE) from=$&t_from to=$&t_to
-  if vmin < 0 | range_min < 0
-    echo "error: loaded window not measured"
-  else
-    let dev_high = vmax - vref_dc
-    let dev_low  = vref_dc - vmin
-    let vout_dev = dev_high
-    if dev_low > vout_dev
-      let vout_dev = dev_low
-    end
-    let release_us = t_release*1e6
-    echo "vout_dev = $&vout_dev"
-    echo "release_us = $&release_us"
-    echo "range_min = $&range_min"
+
+  let dev_high = vmax - vref_dc
+  let dev_low  = vref_dc - vmin
+  let vout_dev = dev_high
+  if dev_low gt vout_dev
+    let vout_dev = dev_low
   end
+  let release_us = t_release*1e6
+  echo "vout_dev = $&vout_dev"
+  echo "release_us = $&release_us"
+  echo "range_min = $&range_min"
 end
 .endc
 .end

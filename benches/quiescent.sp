@@ -26,13 +26,9 @@ xtag VOUT RANGE RST_N 0 tag follow=0 heavy={heavy} iload=0
 
 .control
 run
-let iq = -1
+
 meas tran iq avg i(vforce) from=30u to=40u
-if iq = -1
-  echo "error: quiescent current not measured"
-else
-  let current_ua = -iq*1e6
-  echo "current_ua = $&current_ua"
-end
+let current_ua = -iq*1e6
+echo "current_ua = $&current_ua"
 .endc
 .end

@@ -26,17 +26,12 @@ xtag VOUT RANGE RST_N 0 tag follow=0 heavy={heavy} iload={50u + 950u*heavy} tloa
 .control
 run
 
-let t_release = -1
-meas tran t_release when v(RST_N)=0.6 rise=1
-if t_release < 0 | t_release > 13u
+* first release
+let released  = v(RST_N) gt 0.6
+let t_release = vecmin(time + 1*(1 - released))
+if t_release gt 13u
   echo "error: reset not released by 13 us, so the load would meet an IP in reset"
 else
-  let vout_idle = -1
-  let vout_full = -1
-  let vout_min  = -1
-  let vout_max  = -1
-  let rst_n_min = -99
-  let vrect_full = -1
   meas tran vout_idle  avg v(VOUT)  from=14u to=16u
   meas tran vout_full  avg v(VOUT)  from=20u to=22u
   meas tran vrect_full avg v(VRECT) from=20u to=22u
@@ -44,16 +39,13 @@ else
   meas tran vout_max   max v(VOUT)  from=16u to=27u
   let t_held = t_release + 1u
   meas tran rst_n_min  min v(RST_N) from=$&t_held to=27u
-  if vout_idle < 0 | vout_full < 0 | vout_min < 0 | rst_n_min < -90
-    echo "error: a regulation measure failed"
-  else
-    echo "vout = $&vout_idle"
-    echo "vout = $&vout_full"
-    echo "vout_min = $&vout_min"
-    echo "vout_max = $&vout_max"
-    echo "vrect_loaded = $&vrect_full"
-    echo "rst_n_min = $&rst_n_min"
-  end
+
+  echo "vout = $&vout_idle"
+  echo "vout = $&vout_full"
+  echo "vout_min = $&vout_min"
+  echo "vout_max = $&vout_max"
+  echo "vrect_loaded = $&vrect_full"
+  echo "rst_n_min = $&rst_n_min"
 end
 .endc
 .end

@@ -27,30 +27,16 @@ xtag VOUT RANGE RST_N 0 tag follow=0 heavy={heavy} iload=0
 .control
 run
 
-* reset release, and the last entry of VOUT into its band
-let t_release = -1
-let t_low     = -1
-let t_high    = -1
-meas tran t_release when v(RST_N)=0.6 rise=last
-meas tran t_low     when v(VOUT)=1.16 rise=last
-meas tran t_high    when v(VOUT)=1.24 fall=last
-let vout_end = -1
-meas tran vout_end  avg v(VOUT) from=28u to=30u
+* ready once reset is released and VOUT stays in its band to the end
+let t_end     = time[length(time)-1]
+let not_ready = (v(RST_N) lt 0.6) or (v(VOUT) lt 1.16) or (v(VOUT) gt 1.24)
+let t_last    = vecmax(time*not_ready)
 
 * A run that never gets ready reports its own length, a lower bound.
-let ready = 30u
-if t_release > 0 & vout_end > 1.16 & vout_end < 1.24
-  let ready = t_release
-  if t_low > ready
-    let ready = t_low
-  end
-  if t_high > ready
-    let ready = t_high
-  end
-else
-  echo "note: not ready within the 30 us run"
+if t_last ge t_end
+  echo "note: not ready within the run"
 end
-let ready_us = ready*1e6
+let ready_us = t_last*1e6
 echo "ready_us = $&ready_us"
 .endc
 .end

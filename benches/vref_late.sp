@@ -22,20 +22,15 @@ xtag VOUT RANGE RST_N 0 tag follow=0 heavy=0 iload=0
 .control
 run
 
-let vrect_max = -1
-let t_release = -1
 meas tran vrect_max max v(VRECT)
-meas tran t_release when v(RST_N)=0.6 rise=1
-if vrect_max < 0
-  echo "error: VRECT peak not measured"
-else
-  echo "vrect_max = $&vrect_max"
-end
-if t_release < 0
+echo "vrect_max = $&vrect_max"
+
+* first release
+let released  = v(RST_N) gt 0.6
+let t_release = vecmin(time + 1*(1 - released))
+if t_release gt 1
   echo "error: reset never released after the reference came up"
 else
-  let vref_at_release = -1
-  let vout_at_release = -1
   meas tran vref_at_release find v(VREF) at=$&t_release
   meas tran vout_at_release find v(VOUT) at=$&t_release
   echo "vref_at_release = $&vref_at_release"

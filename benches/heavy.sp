@@ -1,0 +1,71 @@
+heavy: heavy-range efficiency, rectified node and reverse charge at 1 mA
+* ==============================================================================
+* heavy.sp  Heavy-range rectifier efficiency and VRECT at 1 mA
+* ==============================================================================
+
+* The run starts settled at full load. VRECT starts above the POR release so
+* the operating point finds reset released and the heavy range selected, then
+* falls to its loaded level within about 1 us.
+
+.include circuits/gratwin.spice
+.include benches/field.inc
+.include benches/tag.inc
+
+* reference behind 10 kohm
+vref_src vref_s 0 {vref}
+rvref    vref_s VREF 10k
+
+* field and input-current meter
+xfield  fa fb 0 field amp={amp} ton=0 trise=0.1u
+vin_a   fa LA 0
+vin_b   fb LB 0
+
+xtop LA LB VRECT VOUT VREF RANGE RST_N 0 gratwin
+xtag VOUT RANGE RST_N 0 tag follow=0 heavy={heavy} iload=1m tload=-1u tload_off=1
+
+* reverse current, VRECT back into the bridge
+brev rev 0 v = 'max(-i(v.xtop.vrect_meter), 0)'
+
+.ic v(VRECT)=1.40 v(VOUT)=1.2
+.save v(VRECT) v(LA) v(LB) i(vin_a) i(v.xtop.vrect_meter) v(rev) v(RST_N) v(VOUT)
+.tran 0.05n 6u 0 0.05n
+
+.control
+run
+
+* last 20 carrier periods, and the 20 before them for drift
+let period  = 1/13.56e6
+let t_end   = time[length(time)-1]
+let t_start = t_end - 20*period
+let t_early = t_start - 20*period
+
+let vrect_mean  = -1
+let vrect_early = -1
+let irect_mean  = -1
+let pin         = -1
+let qrev        = -1
+let rst_min     = -1
+meas tran vrect_mean  avg v(VRECT)                 from=$&t_start to=$&t_end
+meas tran vrect_early avg v(VRECT)                 from=$&t_early to=$&t_start
+meas tran irect_mean  avg i(v.xtop.vrect_meter)    from=$&t_start to=$&t_end
+let pin_inst = (v(LA) - v(LB))*i(vin_a)
+meas tran pin         avg pin_inst                 from=$&t_start to=$&t_end
+meas tran qrev        integ v(rev)                 from=$&t_start to=$&t_end
+meas tran rst_min     min v(RST_N)                 from=$&t_start to=$&t_end
+
+if vrect_mean > 0 & vrect_early > 0 & irect_mean > 0 & pin > 0 & qrev >= 0 & rst_min > -1
+  let efficiency_pct    = 100*vrect_mean*irect_mean/pin
+  let reverse_charge_pc = 1e12*qrev/20
+  let drift_mv          = 1e3*(vrect_mean - vrect_early)
+  let irect_ma          = 1e3*irect_mean
+  echo "efficiency_pct = $&efficiency_pct"
+  echo "vrect = $&vrect_mean"
+  echo "reverse_charge_pc = $&reverse_charge_pc"
+  echo "drift_mv = $&drift_mv"
+  echo "irect_ma = $&irect_ma"
+  echo "rst_min = $&rst_min"
+else
+  echo "error: a measure failed, so no figure is printed"
+end
+.endc
+.end

@@ -1,0 +1,149 @@
+* ==============================================================================
+* por.spice  Power-on reset with switched hysteresis and release delay
+* ==============================================================================
+
+.subckt por VRECT VREF VOUT IBP DROP RST_N VSS
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+* IBP ends in eight units, so each unit mirrors 125 nA.
+xibp     IBP   IBP   VSS   VSS   sky130_fd_pr__nfet_01v8     w=8 l=2 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9  $ eight units of 1 um by 2 um
+xtail    tail  IBP   VSS   VSS   sky130_fd_pr__nfet_01v8     w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16  ps=7.74  $ 0.5 uA comparator tail
+xpbias_n pbias IBP   VSS   VSS   sky130_fd_pr__nfet_01v8     w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58  ps=5.16  $ 0.25 uA into the PMOS reference
+xpbias   pbias pbias VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58  ps=5.16
+
+* ------------------------------------------------------------------------------
+* Dividers
+* ------------------------------------------------------------------------------
+* The comparator sees 0.6 of VREF. The rectified node is divided by 23/42
+* while reset is asserted and by 30/49 once released, so the thresholds are
+* 1.315 V rising and 1.176 V falling. Offset moves both by the same ratio.
+xra1  VRECT ra1  VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ upper arm, 19 unit strips
+xra2  ra1   ra2  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xra3  ra2   ra3  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xra4  ra3   ra4  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xra5  ra4   ra5  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xra6  ra5   ra6  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xra7  ra6   ra7  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xra8  ra7   ra8  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xra9  ra8   ra9  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xra10 ra9   ra10 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xra11 ra10  ra11 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xra12 ra11  ra12 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xra13 ra12  ra13 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xra14 ra13  ra14 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xra15 ra14  ra15 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xra16 ra15  ra16 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xra17 ra16  ra17 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xra18 ra17  ra18 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xra19 ra18  tap  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrb1  tap   rb1  VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ middle arm, 23 unit strips
+xrb2  rb1   rb2  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrb3  rb2   rb3  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrb4  rb3   rb4  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrb5  rb4   rb5  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrb6  rb5   rb6  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrb7  rb6   rb7  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrb8  rb7   rb8  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrb9  rb8   rb9  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrb10 rb9   rb10 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrb11 rb10  rb11 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrb12 rb11  rb12 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrb13 rb12  rb13 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrb14 rb13  rb14 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrb15 rb14  rb15 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrb16 rb15  rb16 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrb17 rb16  rb17 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrb18 rb17  rb18 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrb19 rb18  rb19 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrb20 rb19  rb20 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrb21 rb20  rb21 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrb22 rb21  rb22 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrb23 rb22  hyst VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrc1  hyst  rc1  VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ lower arm, 7 unit strips, shorted in reset
+xrc2  rc1   rc2  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrc3  rc2   rc3  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrc4  rc3   rc4  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrc5  rc4   rc5  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrc6  rc5   rc6  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrc7  rc6   VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xhyst hyst comp_b VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ under 200 ohm, 0.1% of the arm it shorts
+* VREF divider, 20 Mohm, 60 nA
+xrr1 VREF rr1 VSS sky130_fd_pr__res_high_po w=0.35 l=2000  $ 8 Mohm upper arm
+xrr2 rr1  rr2 VSS sky130_fd_pr__res_high_po w=0.35 l=2000
+xrr3 rr2  rr3 VSS sky130_fd_pr__res_high_po w=0.35 l=2000
+xrr4 rr3  ref VSS sky130_fd_pr__res_high_po w=0.35 l=2000
+xrs1 ref  rs1 VSS sky130_fd_pr__res_high_po w=0.35 l=2000  $ 12 Mohm lower arm
+xrs2 rs1  rs2 VSS sky130_fd_pr__res_high_po w=0.35 l=2000
+xrs3 rs2  rs3 VSS sky130_fd_pr__res_high_po w=0.35 l=2000
+xrs4 rs3  rs4 VSS sky130_fd_pr__res_high_po w=0.35 l=2000
+xrs5 rs4  rs5 VSS sky130_fd_pr__res_high_po w=0.35 l=2000
+xrs6 rs5  VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2000
+xcref ref VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF filter
+
+* ------------------------------------------------------------------------------
+* Comparator
+* ------------------------------------------------------------------------------
+* Inputs near 0.72 V leave headroom for the tail at 1.14 V and -40 C.
+* The mirror output sits on the reference side, so a starved first stage
+* at low VRECT reads as below threshold.
+xin_tap    diode  tap    tail  VSS   sky130_fd_pr__nfet_01v8     w=8 l=2   nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ large, for offset under 2 mV
+xin_ref    first  ref    tail  VSS   sky130_fd_pr__nfet_01v8     w=8 l=2   nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xload_d    diode  diode  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=8 l=2   nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xload_m    first  diode  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=8 l=2   nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xsecond    comp_b first  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1 l=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsecond_l  comp_b pbias  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 125 nA
+xcompinv_p comp   comp_b VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcompinv_n comp   comp_b VSS   VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* VREF good
+* ------------------------------------------------------------------------------
+* Two gate-source drops set the threshold near 0.8 V, never above 1.0 V.
+xvg_top   vgood_b VREF    vg_mid VSS   sky130_fd_pr__nfet_01v8_lvt w=2 l=1   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ threshold 0.64 V at ff, 0.98 V at ss
+xvg_bot   vg_mid  vg_mid  VSS    VSS   sky130_fd_pr__nfet_01v8_lvt w=2 l=1   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvg_load1 vg_l1   pbias   VRECT  VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stack of four, about 30 nA
+xvg_load2 vg_l2   pbias   vg_l1  VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvg_load3 vg_l3   pbias   vg_l2  VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvg_load4 vgood_b pbias   vg_l3  VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvginv_p  vgood   vgood_b VRECT  VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvginv_n  vgood   vgood_b VSS    VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Release logic
+* ------------------------------------------------------------------------------
+* DROP may hold the release back but is ignored once released.
+xhold_pa hold   DROP       VRECT  VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_pb hold   released_b VRECT  VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_na hold   DROP       hold_s VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_nb hold_s released_b VSS    VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgo_pa   go_b   comp       VRECT  VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgo_pb   go_b   vgood      VRECT  VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgo_pc   go_b   hold       VRECT  VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgo_na   go_b   comp       go_s1  VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgo_nb   go_s1  vgood      go_s2  VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgo_nc   go_s2  hold       VSS    VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Release delay
+* ------------------------------------------------------------------------------
+* About 4 us at 30 nA into 0.2 pF, at least 2 us at every corner.
+xdly_src1 dly_1 pbias VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stack of four, about 30 nA
+xdly_src2 dly_2 pbias dly_1 VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdly_src3 dly_3 pbias dly_2 VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdly_src4 dly_s pbias dly_3 VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdly_on   timer go_b  dly_s VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdly_off  timer go_b  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ fast discharge
+xctimer timer VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF
+xtinv_p released_b timer VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, to limit crowbar on the slow edge
+xtinv_n released_b timer VSS   VSS   sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Output
+* ------------------------------------------------------------------------------
+* VOUT-domain inverter. It pulls RST_N low whenever released_b is high.
+xout_p RST_N released_b VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout_n RST_N released_b VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends por

@@ -1,0 +1,183 @@
+..
+   ==============================================================================
+   design_review.rst  Gratwin design review findings and their coverage
+   ==============================================================================
+
+Gratwin design review
+=====================
+
+1. Findings
+-----------
+
+The architecture was reviewed before any circuit was designed, by working
+concrete cases through the plan with arithmetic and square-law transients of
+the bridge. A second review of the plan added the cases of section 2. Each
+finding below gives the failing case, its severity, the fix and the bench or
+run that covers it. Status columns give the state of the schematic at the
+runs named in the README's results table.
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - 0.85 V per side, heavy range, 1 mA. The bridge latches after each
+       current reversal, so the coil ends become a square wave and VRECT is
+       bounded by pi/4 of the 1.7 V open-circuit amplitude (1.335 V), short of
+       the specification's 1.40 V.
+     - Serious
+     - Budgets start from VRECT of 1.22 V at 1 mA. The PMOS pair is high
+       threshold to shorten the latched interval. rect_voltage is attempted
+       three times and then stands unmet with its best figure.
+     - heavy bench (rect_voltage, heavy_efficiency, reverse charge);
+       bridge characterisation note; rect_voltage attempt records.
+   * - 2
+     - 0.85 V, light range, 80 uA from the doubler. A 50 ohm light segment
+       trips the latch only at about 4 mA of loop current, giving about 21%.
+     - Serious
+     - The light segment is weak on purpose, sized from the bridge
+       characterisation at tt and ss_cold and checked at ff_hot.
+     - light bench (light_efficiency).
+   * - 3
+     - 2.0 V, no load. Carrier ripple of about 100 mV and 10 ns of limiter
+       delay on a 4 V/us rise carry a clamp held at 1.88 V past 1.95 V.
+     - Serious
+     - The DC clamp level is budgeted at 1.80 V or less at 25 mA.
+     - clamp bench (clamp), limiter_loop bench (limiter_stability).
+   * - 4
+     - 0 to 1 mA step in 1 us with VOUT 25 mV low. 100 ohm of output
+       impedance with peaking ends at 1.055 V.
+     - Serious
+     - Output impedance below 60 ohm up to 1 MHz, current within 120 ns from
+       zero load, 20 dB of rejection of the VRECT droop near 1 MHz.
+     - regulation bench (step_low, step_high); ldo_loop bench prints the
+       output impedance at 1 MHz.
+   * - 5
+     - ss_cold, VRECT falling through the assert point. A comparator with
+       1.2 V inputs needs about 1.35 V of supply.
+     - Serious
+     - Input stages of the POR comparator and the LDO error amplifier work
+       with almost no headroom above their common mode.
+     - por bench at ss_cold; regulation bench at 0.85 V.
+   * - 6
+     - 0.75 V, the tag loads 1 mA after release. VRECT falls by more than
+       any allowed hysteresis, the LDO drops out with RST_N high, and the
+       tag cycles through reset.
+     - Serious
+     - The LDO's dropout flag gates the release, and the release waits at
+       least 2 us.
+     - brownout bench (own row, VOUT at least 1.10 V while RST_N is high).
+   * - 7
+     - 2.0 V, light range at field-on. The coil ends swing 2.7 V across the
+       bridge and 0.4 V past VRECT and VSS.
+     - Serious
+     - The limiter may shunt at the coil ends as well as at VRECT. The clamp
+       bench prints the stress.
+     - clamp bench (own rows: at most 1.95 V across a device, at most 0.3 V
+       of forward bias).
+   * - 8
+     - 2.0 V applied as a step, shaped only by the coil network. VRECT rises
+       at 9 to 14 V/us and a 10 ns limiter peaks at 1.99 to 2.04 V.
+     - Serious
+     - A fast path in the limiter.
+     - clamp bench (own row with the field step).
+   * - 9
+     - VREF late or absent at field-on. Reset releases with VOUT low and the
+       limiter is undefined.
+     - Serious
+     - A VREF-good detector that does not use VREF gates RST_N. The limiter
+       has a coarse self-referenced path.
+     - vref_late bench at 0.85 and 2.0 V (own rows).
+   * - 10
+     - POR release allowed at 1.41 V against a loaded VRECT near 1.22 V and a
+       light no-load VRECT near 1.33 V.
+     - Serious
+     - Release centred at 1.31 V within 20 mV, hysteresis at 140 mV within
+       10 mV, light no-load VRECT at least 1.36 V.
+     - por bench (por_release, por_hysteresis); startup bench.
+   * - 11
+     - The whole run did not fit 30 minutes on 8 cores.
+     - Serious
+     - At most 90 s a carrier run and 10 s a short bench, slow POR ramps only
+       near the thresholds, faults on short benches.
+     - CI wall time, printed by the CI script.
+   * - 12
+     - The main-function rows at 0.85 V and 1 mA fail by finding 1.
+     - Serious
+     - The function rows run at 1.3 V per side. The regulation rows hold the
+       ends of the field range. Start-up runs in the light range.
+     - frontend bench (function_typical, function); startup bench.
+   * - 13
+     - Ripple estimated with the peak-charging formula (37 mV) against 80 to
+       120 mV from the bridge analysis.
+     - Minor
+     - Budgets use the bridge analysis.
+     - bridge characterisation note.
+   * - 14
+     - A latched bridge at 2.0 V can circulate 100 mA.
+     - Minor
+     - The doubler and its wiring are rated for 100 mA peak.
+     - doubler sizing comments.
+   * - 15
+     - 1 nF of MIM at the low capacitance corner.
+     - Minor
+     - The storage array is 0.56 mm2 (1.12 nF nominal).
+     - storage sizing comment.
+   * - 16
+     - RANGE driven before VOUT exists could back-power VOUT.
+     - Minor
+     - Benches drive RANGE from a buffer that follows VOUT.
+     - every bench through the tag fragment.
+   * - 17
+     - The POR's mismatch samples never meet the loaded VRECT in one run.
+     - Minor
+     - The assert budget (at most 1.20 V against 1.22 V) carries it.
+     - regulation bench at 0.85 V (own row, RST_N high throughout).
+
+2. Cases of the second review
+-----------------------------
+
+The second review read the plan and the specification without simulating.
+Each case was run on the shortest bench that shows it.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - 0.85 V, 1 mA, heavy range. If the LDO's dropout flag asserts reset,
+       the tag resets, drops its load and loads again without end.
+     - Serious
+     - The dropout flag gates the release only. The LDO's dropout is held to
+       40 mV at 1 mA with VRECT at 1.14 V, so the POR alone protects VOUT.
+     - regulation bench (own row, RST_N stays high at 0.85 V); brownout
+       bench.
+   * - 2
+     - A divided VRECT compared with 1.2 V cannot assert below 1.20 V.
+     - Serious
+     - The POR compares against a fixed fraction of VREF.
+     - por bench (por_release, por_hysteresis).
+   * - 3
+     - The limiter stability bench breaks a loop fed through 20 ohm, which
+       leaves out the real loop through the tuned source, the bridge and the
+       1 nF.
+     - Serious
+     - A check of the loop at the carrier with the doubler and tuned source.
+     - limiter_loop bench; see the pending list.
+   * - 4
+     - RANGE held high through reset latches the heavy bridge before
+       release, and VRECT never reaches the release threshold.
+     - Serious
+     - SEL is forced low while RST_N is low, so the IP always releases from
+       the light range.
+     - startup bench with RANGE tied to VOUT (own row).

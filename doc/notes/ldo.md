@@ -1,0 +1,84 @@
+# LDO and output capacitor design notes
+
+## 1 Design
+
+The LDO (circuits/ldo.spice) regulates VOUT to VREF with unity gain. A PMOS pass device of 800 um at L = 0.18 um is driven by a five-transistor amplifier whose inputs are shifted down one Vgs by matched lvt NMOS followers, each biased at 1 uA from IBA. The shift keeps the amplifier's tail in saturation with VRECT at 1.14 V. The amplifier's tail is 8 uA so that it can slew the pass gate, and a 5 uA minimum load holds the pass device on at no load.
+
+The loop is compensated by a 3.2 pF Miller capacitor from the pass gate to VOUT. Its nulling resistance is 100 kohm in parallel with a triode PMOS whose gate sits one pass Vsg below VOUT. That voltage comes from a replica at 1/800 of the pass device, with a cascode that holds the replica's drain near VOUT so it also follows the pass device in dropout. The zero therefore tracks the output pole, which moves by about two decades between no load and 1 mA.
+
+DROP comes from a second small pair on the shifted inputs, with 3:2 widths, so it rises once VOUT is about 30 mV below VREF. Without IBA (VREF late or absent) a long PMOS stack pulls the amplifier's mirror down, which holds the pass gate at VRECT, and discharges VOUT.
+
+circuits/vout_cap.spice holds 28 MIM units of 45 um x 45 um, 114 pF nominal and 101 pF at the low capacitance corner.
+
+## 2 Ports
+
+The cell has these ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| VRECT | supply | Rectified node, source of the pass device. |
+| VREF | input | 1.2 V reference, gates only. |
+| IBA | input | 1 uA from the bias block into a diode-connected nfet_01v8. |
+| VOUT | output | Regulated 1.2 V. |
+| DROP | output | VRECT-domain logic, high in dropout. |
+| VSS | ground | Substrate. |
+
+## 3 Results
+
+All figures in this section come from the schematic. The benches ran through `signoff sim -j 2 signoff/gratwin.toml BENCH --corner CORNER`. The ldo_dc figures at each corner are the nominal run (`--samples 0`) and the range of the 30 mismatch samples.
+
+The table below gives the DC output at the four points of ldo_dc, in volts.
+
+| Corner | 1.22 V, no load | 1.22 V, 1 mA | 1.95 V, 1 mA | 1.95 V, no load | 30 samples |
+|---|---|---|---|---|---|
+| tt | 1.2008 | 1.1888 | 1.1953 | 1.2028 | 1.1797 to 1.2141 |
+| ss_cold | 1.1989 | 1.1862 | 1.1945 | 1.2008 | 1.1771 to 1.2131 |
+| ff_hot | 1.2022 | 1.1889 | 1.1951 | 1.2067 | 1.1798 to 1.2176 |
+
+The next table gives the quiescent currents at VRECT 1.55 V and no load from the same runs. The LDO figure includes the 5 uA minimum load and the bias figure includes both 1 uA outputs.
+
+| Corner | LDO (uA) | Bias (uA) |
+|---|---|---|
+| tt | 15.9 | 2.47 |
+| ss_cold | 12.3 | 2.09 |
+| ff_hot | 18.2 | 2.91 |
+
+Under mismatch at tt the LDO current spans 11.5 to 19.2 uA, because the tail and the minimum load scale with IBA.
+
+The loop gain is measured by ldo_loop with a Norton injection across the 20 ohm sense line. The table gives the phase margin in degrees at each point of VRECT and load.
+
+| Corner | 1.22 V, 0 | 1.22 V, 50 uA | 1.22 V, 1 mA | 1.95 V, 0 | 1.95 V, 50 uA | 1.95 V, 1 mA |
+|---|---|---|---|---|---|---|
+| tt | 70.4 | 97.9 | 113.8 | 49.2 | 63.6 | 97.8 |
+| ss_cold | 69.5 | 100.2 | 125.8 | 53.3 | 65.8 | 100.1 |
+| ff_hot | 76.5 | 96.4 | 106.6 | 50.2 | 61.2 | 93.4 |
+
+The unity-gain frequency runs from 300 kHz to 3.6 MHz. The next table gives the output impedance at 1 MHz (ohm) and the supply rejection at 1 MHz (dB) at tt, from the same runs. The other corners are within 30% and 3 dB of these.
+
+| Figure | 1.22 V, 0 | 1.22 V, 50 uA | 1.22 V, 1 mA | 1.95 V, 0 | 1.95 V, 50 uA | 1.95 V, 1 mA |
+|---|---|---|---|---|---|---|
+| zout_1mhz_ohm | 1459 | 277 | 25 | 1799 | 370 | 26 |
+| rejection_1mhz_db | 7.5 | 3.1 | 1.2 | 17.6 | 11.6 | 10.3 |
+
+slow_ramp gives vout_dev of 2.3 mV at tt, 0.2 mV at ss_cold and 5.4 mV at ff_hot. IBA reaches 0.5 uA at VRECT 0.67, 0.82 and 0.59 V, and VOUT enters 1.16 V at VRECT 1.164 V.
+
+## 4 Special cases
+
+A load ramp from 0 to 1 mA in 1 us with VRECT forced behind 1 ohm (a bench in the work folder, not a project bench) gives a VOUT low point of 1.124 to 1.139 V and a high point of 1.235 to 1.251 V over the three corners and VRECT of 1.25, 1.55 and 1.95 V.
+
+Carrier ripple on VRECT reaches VOUT almost unattenuated at 1 mA. With 100 mV peak to peak at 13.56 MHz on VRECT (1.6 V, 1 mA) VOUT carries 86 to 90 mV peak to peak at all three corners. At 1 mA the output pole sits near the carrier, and the Miller capacitor ties the pass gate to VOUT rather than to VRECT. The regulation rows that use the low and high points of VOUT therefore depend on the carrier ripple that reaches VRECT.
+
+## 5 Failures met
+
+The table lists each design failure, its cause and the fix.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| 19 degrees of phase margin at 1.95 V and no load, 0.4 us response | Plain Miller compensation: the output pole (gm of 6 uA over 114 pF) sits near 120 kHz at no load. | Nulling resistance added. |
+| A fixed nulling resistance of 100 to 300 kohm left 3 to 10 degrees at 1.95 V and 1 mA | The zero that suits no load is two decades too low at 1 mA. | Triode PMOS driven from a replica, so the zero tracks the output pole. |
+| VOUT 37 mV high at ff_hot, 1.95 V, no load | L = 0.15 um leaked 6.6 uA with the gate 0.13 V below VRECT, more than the minimum load. | L = 0.18 um (13 nA at Vsg = 0), width raised from 600 to 800 um to keep the dropout. |
+| DROP never rose in dropout | The flag read the amplifier's mirror current, but in dropout the output device leaves saturation and the tail current returns to the mirror side. | Separate comparator pair on the shifted inputs. |
+| With VREF at 0, VOUT charged to 1.47 V (tt) and 1.55 V (ff_hot) | No IBA, so the amplifier floated and the pass gate lagged VRECT. | Idle stack pulls the mirror down and discharges VOUT while IBA is absent. |
+| Supply ripple at 13.56 MHz passes at 1 mA | See section 4. A bypass capacitor from gate to VRECT (up to 7 pF) and a current-buffer compensation were tried. Both cut the phase margin at 1.95 V to 6 to 23 degrees. | Open. |
+
+The output impedance at 1 MHz and the rejection near 1 MHz miss the budgets of the design review (60 ohm, 20 dB) at no load and at 50 uA. They are budgets, not rows, and the step rows are met on the work-folder ramp above.
