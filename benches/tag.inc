@@ -9,8 +9,10 @@
 * follow = 1: the tag waits for reset release, sets RANGE at heavy 0.5 us
 *             later and ramps iload in over the next 1 us; it drops both
 *             again at the same rate when reset asserts.
+* hold = 1:   with follow = 1, RANGE stays at heavy through reset, as a tag
+*             whose RANGE register is not cleared by reset.
 
-.subckt tag VOUT RANGE RST_N VSS params: follow=0 heavy=0 iload=0 tload=0 tload_off=1
+.subckt tag VOUT RANGE RST_N VSS params: follow=0 heavy=0 iload=0 tload=0 tload_off=1 hold=0
 
 * reset input of the tag
 xrst RST_N VSS VSS VOUT VOUT rst_b sky130_fd_sc_hd__inv_1
@@ -21,7 +23,7 @@ barm VSS arm i = 'v(RST_N) > 0.5*v(VOUT) && v(VOUT) > 0.8
 carm arm VSS 1p
 
 * range command, 10 ns edges
-bsel_cmd sel_cmd VSS v = 'heavy*(follow > 0.5 ? (v(arm) > 0.5 ? 1 : 0) : 1)'
+bsel_cmd sel_cmd VSS v = 'heavy*(follow > 0.5 && hold < 0.5 ? (v(arm) > 0.5 ? 1 : 0) : 1)'
 rsel     sel_cmd sel 10k
 csel     sel     VSS 1p
 
@@ -29,8 +31,8 @@ csel     sel     VSS 1p
 brange rdrv VSS v = 'v(VOUT)*v(sel)'
 rrange rdrv RANGE 1k
 
-* load current
-bload VOUT VSS i = 'iload*(follow > 0.5
+* load current, with 0.2 V of compliance as a real sink has
+bload VOUT VSS i = 'iload*min(max(v(VOUT)/0.2, 0), 1)*(follow > 0.5
 +                  ? min(max(v(arm) - 1, 0), 1)
 +                  : min(max((time-tload)/1u, 0), 1) - min(max((time-tload_off)/1u, 0), 1))'
 

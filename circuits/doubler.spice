@@ -23,20 +23,21 @@ cw_gpb   gpb   gnd   60f
 * ------------------------------------------------------------------------------
 * Light segment, always on
 * ------------------------------------------------------------------------------
-* about 300 ohm each at 1.2 V of gate drive, weak so the latch trips early
-xnla la lb gnd  gnd  sky130_fd_pr__nfet_01v8     w=5  l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnlb lb la gnd  gnd  sky130_fd_pr__nfet_01v8     w=5  l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpla la lb rail rail sky130_fd_pr__pfet_01v8_hvt w=40 l=0.15 nf=8 ad=5.8  as=7.25 pd=42.32 ps=52.9
-xplb lb la rail rail sky130_fd_pr__pfet_01v8_hvt w=40 l=0.15 nf=8 ad=5.8  as=7.25 pd=42.32 ps=52.9
+* About 600 ohm each. A stronger segment holds the latch to a higher loop
+* current and loses efficiency at 80 uA (bridge characterisation, section 3).
+xnla la lb gnd  gnd  sky130_fd_pr__nfet_01v8     w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58  ps=5.58
+xnlb lb la gnd  gnd  sky130_fd_pr__nfet_01v8     w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58  ps=5.58
+xpla la lb rail rail sky130_fd_pr__pfet_01v8_hvt w=20  l=0.15 nf=4 ad=2.9   as=4.35  pd=21.16 ps=31.74
+xplb lb la rail rail sky130_fd_pr__pfet_01v8_hvt w=20  l=0.15 nf=4 ad=2.9   as=4.35  pd=21.16 ps=31.74
 
 * ------------------------------------------------------------------------------
 * Heavy segment
 * ------------------------------------------------------------------------------
-* about 10 ohm each at 1.2 V of gate drive
-xnha la gna gnd  gnd  sky130_fd_pr__nfet_01v8     w=140 l=0.15 nf=28  ad=20.3  as=21.75  pd=148.12  ps=158.7
-xnhb lb gnb gnd  gnd  sky130_fd_pr__nfet_01v8     w=140 l=0.15 nf=28  ad=20.3  as=21.75  pd=148.12  ps=158.7
-xpha la gpa rail rail sky130_fd_pr__pfet_01v8_hvt w=960 l=0.15 nf=192 ad=139.2 as=140.65 pd=1015.68 ps=1026.26
-xphb lb gpb rail rail sky130_fd_pr__pfet_01v8_hvt w=960 l=0.15 nf=192 ad=139.2 as=140.65 pd=1015.68 ps=1026.26
+* About 14 ohm each, the best VRECT at ff_hot and 1 mA
+xnha la gna gnd  gnd  sky130_fd_pr__nfet_01v8     w=100 l=0.15 nf=20  ad=14.5 as=15.95  pd=105.8  ps=116.38
+xnhb lb gnb gnd  gnd  sky130_fd_pr__nfet_01v8     w=100 l=0.15 nf=20  ad=14.5 as=15.95  pd=105.8  ps=116.38
+xpha la gpa rail rail sky130_fd_pr__pfet_01v8_hvt w=680 l=0.15 nf=136 ad=98.6 as=100.05 pd=719.44 ps=730.02
+xphb lb gpb rail rail sky130_fd_pr__pfet_01v8_hvt w=680 l=0.15 nf=136 ad=98.6 as=100.05 pd=719.44 ps=730.02
 
 * ------------------------------------------------------------------------------
 * Gate steering
@@ -44,13 +45,13 @@ xphb lb gpb rail rail sky130_fd_pr__pfet_01v8_hvt w=960 l=0.15 nf=192 ad=139.2 a
 * Low-threshold gates pass the coil swing near mid-rail, where standard devices
 * would both sit near threshold on a 1.2 V rail.
 
-* NMOS gates, 0.2 pF each: transmission gate about 300 ohm
+* NMOS gates, 0.15 pF each, through about 300 ohm
 xtna_n lb  SEL   gna  gnd  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 xtna_p lb  SEL_B gna  rail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
 xtnb_n la  SEL   gnb  gnd  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 xtnb_p la  SEL_B gnb  rail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
 
-* PMOS gates, 1.7 pF each: transmission gate about 150 ohm
+* PMOS gates, 1.2 pF each, through about 150 ohm
 xtpa_n lb  SEL   gpa  gnd  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16
 xtpa_p lb  SEL_B gpa  rail sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xtpb_n la  SEL   gpb  gnd  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16

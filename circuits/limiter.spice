@@ -10,9 +10,10 @@
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-* About 55 nA from VRECT through 12 Mohm, halved into each leg.
-xbias_p bias_p bias_p VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ two units, each leg takes one
-xrbias1 bias_p rbias1 VSS sky130_fd_pr__res_high_po w=0.35 l=3000  $ 12 Mohm in four 3 Mohm strips
+* A VREF-gated stack and a 12 Mohm resistor feed the PMOS diode. The
+* resistor alone keeps the coarse path biased while VREF is absent.
+xbias_p bias_p bias_p VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ two units, each leg takes half
+xrbias1 bias_p rbias1 VSS sky130_fd_pr__res_high_po w=0.35 l=3000  $ 12 Mohm in four strips
 xrbias2 rbias1 rbias2 VSS sky130_fd_pr__res_high_po w=0.35 l=3000
 xrbias3 rbias2 rbias3 VSS sky130_fd_pr__res_high_po w=0.35 l=3000
 xrbias4 rbias3 VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=3000
@@ -32,11 +33,11 @@ xvstack13  vstack12 VREF   vstack13 VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf
 xvstack14  vstack13 VREF   vstack14 VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvstack15  vstack14 VREF   vstack15 VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvstack16  vstack15 VREF   VSS      VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtail_p    bias_n   bias_p VRECT    VRECT sky130_fd_pr__pfet_01v8 w=1    l=2  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ tail reference, 28 nA
+xtail_p    bias_n   bias_p VRECT    VRECT sky130_fd_pr__pfet_01v8 w=1    l=2  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ tail reference, 80 nA at 1.55 V
 xbias_n    bias_n   bias_n VSS      VSS   sky130_fd_pr__nfet_01v8 w=1    l=2  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ long, for mirror accuracy
 xcoarse_p1 coarse_s bias_p VRECT    VRECT sky130_fd_pr__pfet_01v8 w=1    l=2  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ stack of two, a quarter of the tail
 xcoarse_p2 coarse   bias_p coarse_s VRECT sky130_fd_pr__pfet_01v8 w=1    l=2  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xcoarse    coarse   coarse VSS      VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 0.55 to 0.75 V, below VREF
+xcoarse    coarse   coarse VSS      VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.55 to 0.75 V, well below VREF
 
 * ------------------------------------------------------------------------------
 * Sense divider
@@ -55,14 +56,14 @@ xcbot sense VSS   sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF
 * Error stage
 * ------------------------------------------------------------------------------
 * The coarse input takes over the reference side while VREF is absent, so
-* the clamp then sits near 0.9 to 1.1 V.
+* the clamp then sits lower than with VREF.
 xin_sense  mirror sense  tail  VSS   sky130_fd_pr__nfet_01v8     w=2  l=1 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long and matched, subthreshold
 xin_ref    VRECT  VREF   tail  VSS   sky130_fd_pr__nfet_01v8     w=2  l=1 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin_coarse VRECT  coarse tail  VSS   sky130_fd_pr__nfet_01v8     w=2  l=1 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail      tail   bias_n VSS   VSS   sky130_fd_pr__nfet_01v8     w=1  l=2 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 80 nA
+xtail      tail   bias_n VSS   VSS   sky130_fd_pr__nfet_01v8     w=1  l=2 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmirror    mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1  l=1 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdrive_p   drive  mirror VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48  $ current gain 10
-xdrive_n   drive  bias_n VSS   VSS   sky130_fd_pr__nfet_01v8     w=4  l=2 nf=4  ad=0.58 as=0.87 pd=5.16 ps=7.74   $ dead zone of 110 nA
+xdrive_n   drive  bias_n VSS   VSS   sky130_fd_pr__nfet_01v8     w=4  l=2 nf=4  ad=0.58 as=0.87 pd=5.16 ps=7.74   $ dead zone, four tail currents
 xrdrive1 drive  rdrive VSS sky130_fd_pr__res_high_po w=0.35 l=2000  $ 4 Mohm load
 xrdrive2 rdrive VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=2000
 

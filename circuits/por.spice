@@ -16,29 +16,30 @@ xpbias   pbias pbias VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=2 ad=0.2
 * ------------------------------------------------------------------------------
 * Dividers
 * ------------------------------------------------------------------------------
-* The comparator sees 0.6 of VREF. The rectified node is divided by 23/42
-* while reset is asserted and by 30/49 once released, so the thresholds are
-* 1.315 V rising and 1.176 V falling. Offset moves both by the same ratio.
-xra1  VRECT ra1  VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ upper arm, 19 unit strips
-xra2  ra1   ra2  VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xra3  ra2   ra3  VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xra4  ra3   ra4  VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xra5  ra4   ra5  VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xra6  ra5   ra6  VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xra7  ra6   ra7  VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xra8  ra7   ra8  VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xra9  ra8   ra9  VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xra10 ra9   ra10 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xra11 ra10  ra11 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xra12 ra11  ra12 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xra13 ra12  ra13 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xra14 ra13  ra14 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xra15 ra14  ra15 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xra16 ra15  ra16 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xra17 ra16  ra17 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xra18 ra17  ra18 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xra19 ra18  tap  VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrb1  tap   rb1  VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ middle arm, 23 unit strips
+* The comparator sees 0.6 of VREF. The rectified node is divided by about
+* 23/42 while reset is asserted and 30/49 once released, so the thresholds
+* sit near 1.31 V rising and 1.18 V falling. The lower arm is trimmed short
+* by the comparator delay, which widens the measured hysteresis.
+xra1  VRECT ra1  VSS sky130_fd_pr__res_high_po w=0.35 l=100.5  $ upper arm, 19 strips
+xra2  ra1   ra2  VSS sky130_fd_pr__res_high_po w=0.35 l=100.5
+xra3  ra2   ra3  VSS sky130_fd_pr__res_high_po w=0.35 l=100.5
+xra4  ra3   ra4  VSS sky130_fd_pr__res_high_po w=0.35 l=100.5
+xra5  ra4   ra5  VSS sky130_fd_pr__res_high_po w=0.35 l=100.5
+xra6  ra5   ra6  VSS sky130_fd_pr__res_high_po w=0.35 l=100.5
+xra7  ra6   ra7  VSS sky130_fd_pr__res_high_po w=0.35 l=100.5
+xra8  ra7   ra8  VSS sky130_fd_pr__res_high_po w=0.35 l=100.5
+xra9  ra8   ra9  VSS sky130_fd_pr__res_high_po w=0.35 l=100.5
+xra10 ra9   ra10 VSS sky130_fd_pr__res_high_po w=0.35 l=100.5
+xra11 ra10  ra11 VSS sky130_fd_pr__res_high_po w=0.35 l=100.5
+xra12 ra11  ra12 VSS sky130_fd_pr__res_high_po w=0.35 l=100.5
+xra13 ra12  ra13 VSS sky130_fd_pr__res_high_po w=0.35 l=100.5
+xra14 ra13  ra14 VSS sky130_fd_pr__res_high_po w=0.35 l=100.5
+xra15 ra14  ra15 VSS sky130_fd_pr__res_high_po w=0.35 l=100.5
+xra16 ra15  ra16 VSS sky130_fd_pr__res_high_po w=0.35 l=100.5
+xra17 ra16  ra17 VSS sky130_fd_pr__res_high_po w=0.35 l=100.5
+xra18 ra17  ra18 VSS sky130_fd_pr__res_high_po w=0.35 l=100.5
+xra19 ra18  tap  VSS sky130_fd_pr__res_high_po w=0.35 l=100.5
+xrb1  tap   rb1  VSS sky130_fd_pr__res_high_po w=0.35 l=100    $ middle arm, 23 strips
 xrb2  rb1   rb2  VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrb3  rb2   rb3  VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrb4  rb3   rb4  VSS sky130_fd_pr__res_high_po w=0.35 l=100
@@ -61,13 +62,13 @@ xrb20 rb19  rb20 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrb21 rb20  rb21 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrb22 rb21  rb22 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrb23 rb22  hyst VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrc1  hyst  rc1  VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ lower arm, 7 unit strips, shorted in reset
-xrc2  rc1   rc2  VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrc3  rc2   rc3  VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrc4  rc3   rc4  VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrc5  rc4   rc5  VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrc6  rc5   rc6  VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrc7  rc6   VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrc1  hyst  rc1  VSS sky130_fd_pr__res_high_po w=0.35 l=95.5   $ lower arm, 7 strips, shorted in reset
+xrc2  rc1   rc2  VSS sky130_fd_pr__res_high_po w=0.35 l=95.5
+xrc3  rc2   rc3  VSS sky130_fd_pr__res_high_po w=0.35 l=95.5
+xrc4  rc3   rc4  VSS sky130_fd_pr__res_high_po w=0.35 l=95.5
+xrc5  rc4   rc5  VSS sky130_fd_pr__res_high_po w=0.35 l=95.5
+xrc6  rc5   rc6  VSS sky130_fd_pr__res_high_po w=0.35 l=95.5
+xrc7  rc6   VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=95.5
 xhyst hyst comp_b VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ under 200 ohm, 0.1% of the arm it shorts
 * VREF divider, 20 Mohm, 60 nA
 xrr1 VREF rr1 VSS sky130_fd_pr__res_high_po w=0.35 l=2000  $ 8 Mohm upper arm
@@ -128,7 +129,7 @@ xgo_nc   go_s2  hold       VSS    VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf
 * ------------------------------------------------------------------------------
 * Release delay
 * ------------------------------------------------------------------------------
-* About 4 us at 30 nA into 0.2 pF, at least 2 us at every corner.
+* 3 to 5 us at about 30 nA into 0.2 pF, so at least 2 us at every corner.
 xdly_src1 dly_1 pbias VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stack of four, about 30 nA
 xdly_src2 dly_2 pbias dly_1 VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdly_src3 dly_3 pbias dly_2 VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -36,7 +36,8 @@ CORNERS = {
     "ff_hot":  ("ff", 85),
 }
 
-# first-cut sizes of circuits/doubler.spice, in um
+# Scale 1 of each segment, in um. These are the first-cut sizes; the
+# doubler now uses light 0.5 and heavy 0.7 of them.
 BASE = {"light_n": 5.0, "light_p": 40.0, "heavy_n": 140.0, "heavy_p": 960.0}
 
 DEVICES = {
@@ -223,10 +224,10 @@ def plan(name, corners, pmos_list, heavy_list, light_list):
     """Points of the heavy plan (1 mA, heavy range) or the light plan."""
     points = []
     if name in ("heavy", "all"):
-        for corner, pmos, heavy in itertools.product(
+        for corner, pmos, heavy, light in itertools.product(
                 corners or ("tt", "ss_cold"), pmos_list or ("hvt", "svt"),
-                heavy_list or (0.5, 1, 2)):
-            points.append(dict(corner=corner, pmos=pmos, heavy=heavy, light=1,
+                heavy_list or (0.5, 1, 2), light_list or (1,)):
+            points.append(dict(corner=corner, pmos=pmos, heavy=heavy, light=light,
                                mode="heavy", load=1e-3, amp=0.85, start=1.22))
     if name in ("light", "all"):
         for corner, pmos, light, load in itertools.product(

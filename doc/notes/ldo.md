@@ -31,42 +31,56 @@ The table below gives the DC output at the four points of ldo_dc, in volts.
 
 | Corner | 1.22 V, no load | 1.22 V, 1 mA | 1.95 V, 1 mA | 1.95 V, no load | 30 samples |
 |---|---|---|---|---|---|
-| tt | 1.2008 | 1.1888 | 1.1953 | 1.2028 | 1.1797 to 1.2141 |
-| ss_cold | 1.1989 | 1.1862 | 1.1945 | 1.2008 | 1.1771 to 1.2131 |
-| ff_hot | 1.2022 | 1.1889 | 1.1951 | 1.2067 | 1.1798 to 1.2176 |
+| tt | 1.2008 | 1.1889 | 1.1954 | 1.2028 | 1.1801 to 1.2141 |
+| ss_cold | 1.1989 | 1.1862 | 1.1945 | 1.2008 | 1.1772 to 1.2131 |
+| ff_hot | 1.2022 | 1.1891 | 1.1951 | 1.2067 | 1.1802 to 1.2176 |
 
 The next table gives the quiescent currents at VRECT 1.55 V and no load from the same runs. The LDO figure includes the 5 uA minimum load and the bias figure includes both 1 uA outputs.
 
 | Corner | LDO (uA) | Bias (uA) |
 |---|---|---|
-| tt | 15.9 | 2.47 |
-| ss_cold | 12.3 | 2.09 |
-| ff_hot | 18.2 | 2.91 |
+| tt | 16.3 | 2.35 |
+| ss_cold | 12.5 | 2.00 |
+| ff_hot | 18.7 | 2.76 |
 
-Under mismatch at tt the LDO current spans 11.5 to 19.2 uA, because the tail and the minimum load scale with IBA.
+Under mismatch at tt the LDO current spans 12.6 to 18.9 uA, because the tail and the minimum load scale with IBA.
+
+The last point of ldo_dc holds VRECT at 1.14 V with 1 mA. VOUT is 1.1175 V at tt, 1.1068 V at ss_cold and 1.1202 V at ff_hot (dropout of 20 to 33 mV), and DROP is at 1.139 V. At 1.55 V and no load DROP is below 0.1 V at every corner.
 
 The loop gain is measured by ldo_loop with a Norton injection across the 20 ohm sense line. The table gives the phase margin in degrees at each point of VRECT and load.
 
 | Corner | 1.22 V, 0 | 1.22 V, 50 uA | 1.22 V, 1 mA | 1.95 V, 0 | 1.95 V, 50 uA | 1.95 V, 1 mA |
 |---|---|---|---|---|---|---|
-| tt | 70.4 | 97.9 | 113.8 | 49.2 | 63.6 | 97.8 |
-| ss_cold | 69.5 | 100.2 | 125.8 | 53.3 | 65.8 | 100.1 |
-| ff_hot | 76.5 | 96.4 | 106.6 | 50.2 | 61.2 | 93.4 |
+| tt | 71.0 | 98.0 | 113.5 | 49.4 | 63.5 | 97.9 |
+| ss_cold | 69.6 | 100.2 | 125.7 | 53.4 | 65.7 | 100.1 |
+| ff_hot | 77.1 | 96.5 | 106.6 | 50.4 | 61.1 | 93.5 |
 
-The unity-gain frequency runs from 300 kHz to 3.6 MHz. The next table gives the output impedance at 1 MHz (ohm) and the supply rejection at 1 MHz (dB) at tt, from the same runs. The other corners are within 30% and 3 dB of these.
+The unity-gain frequency runs from 300 kHz to 3.7 MHz. The next table gives the output impedance at 1 MHz (ohm) and the supply rejection at 1 MHz (dB) at tt, from the same runs. The other corners are within 30% and 3 dB of these.
 
 | Figure | 1.22 V, 0 | 1.22 V, 50 uA | 1.22 V, 1 mA | 1.95 V, 0 | 1.95 V, 50 uA | 1.95 V, 1 mA |
 |---|---|---|---|---|---|---|
-| zout_1mhz_ohm | 1459 | 277 | 25 | 1799 | 370 | 26 |
-| rejection_1mhz_db | 7.5 | 3.1 | 1.2 | 17.6 | 11.6 | 10.3 |
+| zout_1mhz_ohm | 1444 | 273 | 25 | 1799 | 367 | 26 |
+| rejection_1mhz_db | 7.3 | 3.1 | 1.2 | 17.4 | 11.6 | 10.3 |
 
-slow_ramp gives vout_dev of 2.3 mV at tt, 0.2 mV at ss_cold and 5.4 mV at ff_hot. IBA reaches 0.5 uA at VRECT 0.67, 0.82 and 0.59 V, and VOUT enters 1.16 V at VRECT 1.164 V.
+slow_ramp gives vout_dev of 2.3 mV at tt, 0.2 mV at ss_cold and 5.4 mV at ff_hot. IBA reaches 0.5 uA at VRECT of 0.66, 0.81 and 0.58 V, and VOUT enters 1.16 V at VRECT 1.164 V.
 
 ## 4 Special cases
 
-A load ramp from 0 to 1 mA in 1 us with VRECT forced behind 1 ohm (a bench in the work folder, not a project bench) gives a VOUT low point of 1.124 to 1.139 V and a high point of 1.235 to 1.251 V over the three corners and VRECT of 1.25, 1.55 and 1.95 V.
+A load ramp from 0 to 1 mA in 1 us with VRECT forced behind 1 ohm (a bench in the work folder, not a project bench) gives a VOUT low point of 1.125 to 1.139 V and a high point of 1.235 to 1.250 V over the three corners and VRECT of 1.25, 1.55 and 1.95 V.
 
-Carrier ripple on VRECT reaches VOUT almost unattenuated at 1 mA. With 100 mV peak to peak at 13.56 MHz on VRECT (1.6 V, 1 mA) VOUT carries 86 to 90 mV peak to peak at all three corners. At 1 mA the output pole sits near the carrier, and the Miller capacitor ties the pass gate to VOUT rather than to VRECT. The regulation rows that use the low and high points of VOUT therefore depend on the carrier ripple that reaches VRECT.
+Carrier ripple on VRECT reaches VOUT almost unattenuated at 1 mA. With 100 mV peak to peak at 13.56 MHz on VRECT (1.6 V, 1 mA) VOUT carries 86 to 90 mV peak to peak at all three corners. At 1 mA the output pole sits near the carrier, and the Miller capacitor ties the pass gate to VOUT rather than to VRECT. For this compensation the fraction of ripple that passes is about the output pole over the carrier frequency, and that pole must stay above the loop's unity-gain frequency. The rows that use the low and high points of VOUT therefore depend on the carrier ripple that reaches VRECT.
+
+With VREF held at 0, VOUT follows VRECT during a 1 us ramp to 1.9 V (0.95 V at tt, 1.11 V at ff_hot) until the idle stack has risen, and is discharged to below 1 mV within 2 us after. Once VREF arrives, VOUT regulates within 1 us at tt and ff_hot and within 8 us at ss_cold.
+
+Some of the project's whole-circuit benches were also run with plain ngspice in the work folder (cells as they stood at the time, schematic, not through signoff). The table gives the results.
+
+| Bench | Corner | Condition | Result |
+|---|---|---|---|
+| regulation | tt | amp 0.85, heavy | vout 1.201 and 1.191, vout_min 1.134, vout_max 1.244 |
+| regulation | tt | amp 1.3, heavy | vout 1.202 and 1.193, vout_min 1.125, vout_max 1.243 |
+| regulation | tt | amp 2.0, heavy | vout_min 0.922, vout_max 1.476, with VRECT swinging 1.37 to 2.10 V at the carrier |
+| startup | tt, ss_cold, ff_hot | amp 0.85, light | ready_us 9.8, 13.5, 10.1 |
+| quiescent | tt | heavy 0 and 1 | current_ua 24.2 and 24.2 |
 
 ## 5 Failures met
 
@@ -79,6 +93,6 @@ The table lists each design failure, its cause and the fix.
 | VOUT 37 mV high at ff_hot, 1.95 V, no load | L = 0.15 um leaked 6.6 uA with the gate 0.13 V below VRECT, more than the minimum load. | L = 0.18 um (13 nA at Vsg = 0), width raised from 600 to 800 um to keep the dropout. |
 | DROP never rose in dropout | The flag read the amplifier's mirror current, but in dropout the output device leaves saturation and the tail current returns to the mirror side. | Separate comparator pair on the shifted inputs. |
 | With VREF at 0, VOUT charged to 1.47 V (tt) and 1.55 V (ff_hot) | No IBA, so the amplifier floated and the pass gate lagged VRECT. | Idle stack pulls the mirror down and discharges VOUT while IBA is absent. |
-| Supply ripple at 13.56 MHz passes at 1 mA | See section 4. A bypass capacitor from gate to VRECT (up to 7 pF) and a current-buffer compensation were tried. Both cut the phase margin at 1.95 V to 6 to 23 degrees. | Open. |
+| Supply ripple at 13.56 MHz passes at 1 mA | See section 4. A bypass capacitor from gate to VRECT (3 to 7 pF) and a current-buffer compensation cut the phase margin at 1.95 V to 6 to 23 degrees. A 6 pF capacitor to VRECT switched in by a second tracking PMOS halved the ripple, but VOUT then fell to 0.90 V on the 1 us load ramp. | Open. |
 
 The output impedance at 1 MHz and the rejection near 1 MHz miss the budgets of the design review (60 ohm, 20 dB) at no load and at 50 uA. They are budgets, not rows, and the step rows are met on the work-folder ramp above.
