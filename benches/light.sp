@@ -27,9 +27,12 @@ xtag VOUT RANGE RST_N 0 tag follow=0 heavy={heavy} iload=50u tload=-1u tload_off
 * reverse current, VRECT back into the bridge
 brev rev 0 v = 'max(-i(v.xtop.vrect_meter), 0)'
 
-.ic v(VRECT)=1.40 v(VOUT)=1.2
+* The tag's arm integrator has no DC path and stops the operating point from
+* converging. Start it at its upper stop, where its current is zero; with
+* follow = 0 nothing reads it.
+.ic v(VRECT)=1.40 v(VOUT)=1.2 v(xtag.arm)=2
 .save v(VRECT) v(LA) v(LB) i(vin_a) i(v.xtop.vrect_meter) v(rev) v(RST_N) v(VOUT)
-.tran 0.05n 6u 0 0.05n
+.tran 0.2n 8u 0 0.2n
 
 .control
 run

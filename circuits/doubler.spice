@@ -23,12 +23,12 @@ cw_gpb   gpb   gnd   60f
 * ------------------------------------------------------------------------------
 * Light segment, always on
 * ------------------------------------------------------------------------------
-* About 600 ohm each. A stronger segment holds the latch to a higher loop
+* About 700 ohm each. A stronger segment holds the latch to a higher loop
 * current and loses efficiency at 80 uA (bridge characterisation, section 3).
-xnla la lb gnd  gnd  sky130_fd_pr__nfet_01v8     w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58  ps=5.58
-xnlb lb la gnd  gnd  sky130_fd_pr__nfet_01v8     w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58  ps=5.58
-xpla la lb rail rail sky130_fd_pr__pfet_01v8_hvt w=20  l=0.15 nf=4 ad=2.9   as=4.35  pd=21.16 ps=31.74
-xplb lb la rail rail sky130_fd_pr__pfet_01v8_hvt w=20  l=0.15 nf=4 ad=2.9   as=4.35  pd=21.16 ps=31.74
+xnla la lb gnd  gnd  sky130_fd_pr__nfet_01v8     w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xnlb lb la gnd  gnd  sky130_fd_pr__nfet_01v8     w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xpla la lb rail rail sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xplb lb la rail rail sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * ------------------------------------------------------------------------------
 * Heavy segment

@@ -43,19 +43,20 @@ xload_b  gate   mirror    VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 a
 * Pass device
 * ------------------------------------------------------------------------------
 
-* 800 um: 30 mV at 1 mA with VRECT at 1.14 V, slow and cold. L = 0.18 because
-* L = 0.15 leaks more than the minimum load with the gate at its rail, fast
-* and hot.
+* 800 um gives 33 mV at 1 mA with VRECT at 1.14 V, slow and cold. L = 0.18
+* because L = 0.15 leaks more than the minimum load with the gate at its
+* rail, fast and hot.
 xpass VOUT gate VRECT VRECT sky130_fd_pr__pfet_01v8 w=800 l=0.18 nf=160 ad=116 as=117 pd=846 ps=857
 
 * ------------------------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------------------------
 
-xcc   gate comp sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* Miller capacitor, 4.1 pF
+xcc   gate comp sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
-* nulling resistance, 100 kohm fixed in parallel with the tracking PMOS
-xrfix comp VOUT VSS sky130_fd_pr__res_high_po w=0.35 l=107
+* nulling resistance, 130 kohm fixed in parallel with the tracking PMOS
+xrfix comp VOUT VSS sky130_fd_pr__res_high_po w=0.35 l=140
 xnull comp track VOUT VOUT sky130_fd_pr__pfet_01v8 w=10 l=0.18 nf=2 ad=1.45 as=2.9 pd=11.16 ps=13.74
 
 * Replica at 1/800 of the pass device. The cascode holds its drain near VOUT,

@@ -1,5 +1,5 @@
 * ==============================================================================
-* limiter.spice  Shunt limiter on the rectified node and coil ends
+* limiter.spice  Shunt limiter with a fast common-gate path
 * ==============================================================================
 
 * The sense and shunt halves are separate so that a testbench can open the
@@ -10,83 +10,73 @@
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-* A VREF-gated stack and a 12 Mohm resistor feed the PMOS diode. The
-* resistor alone keeps the coarse path biased while VREF is absent.
-xbias_p bias_p bias_p VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ two units, each leg takes half
-xrbias1 bias_p rbias1 VSS sky130_fd_pr__res_high_po w=0.35 l=3000  $ 12 Mohm in four strips
-xrbias2 rbias1 rbias2 VSS sky130_fd_pr__res_high_po w=0.35 l=3000
-xrbias3 rbias2 rbias3 VSS sky130_fd_pr__res_high_po w=0.35 l=3000
-xrbias4 rbias3 VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=3000
-xvstack1   bias_p   VREF   vstack1  VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ VREF-gated stack, on as soon as VREF is
-xvstack2   vstack1  VREF   vstack2  VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvstack3   vstack2  VREF   vstack3  VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvstack4   vstack3  VREF   vstack4  VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvstack5   vstack4  VREF   vstack5  VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvstack6   vstack5  VREF   vstack6  VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvstack7   vstack6  VREF   vstack7  VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvstack8   vstack7  VREF   vstack8  VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvstack9   vstack8  VREF   vstack9  VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvstack10  vstack9  VREF   vstack10 VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvstack11  vstack10 VREF   vstack11 VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvstack12  vstack11 VREF   vstack12 VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvstack13  vstack12 VREF   vstack13 VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvstack14  vstack13 VREF   vstack14 VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvstack15  vstack14 VREF   vstack15 VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvstack16  vstack15 VREF   VSS      VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtail_p    bias_n   bias_p VRECT    VRECT sky130_fd_pr__pfet_01v8 w=1    l=2  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ tail reference, 80 nA at 1.55 V
-xbias_n    bias_n   bias_n VSS      VSS   sky130_fd_pr__nfet_01v8 w=1    l=2  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ long, for mirror accuracy
-xcoarse_p1 coarse_s bias_p VRECT    VRECT sky130_fd_pr__pfet_01v8 w=1    l=2  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ stack of two, a quarter of the tail
-xcoarse_p2 coarse   bias_p coarse_s VRECT sky130_fd_pr__pfet_01v8 w=1    l=2  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xcoarse    coarse   coarse VSS      VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=8  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.55 to 0.75 V, well below VREF
+* Self-biased from VRECT, so the amplifier runs before VREF or the bias block.
+xrbias1 VRECT  rbias1 VSS sky130_fd_pr__res_high_po w=0.35 l=6000  $ 12 Mohm, 80 nA at 1.55 V
+xrbias2 rbias1 bias_n VSS sky130_fd_pr__res_high_po w=0.35 l=6000
+xbias_n bias_n bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, for mirror accuracy
+xtail   tail   bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink   floor  bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Sense divider
 * ------------------------------------------------------------------------------
-* Ratio 0.70, so the loop holds VRECT near 1.72 V. The capacitors match
-* the resistor ratio and keep the tap fast on a field step.
+* Ratio 0.70, so the loop holds VRECT near 1.72 V. The capacitor ratio is
+* 2.8 rather than the resistor ratio of 2.3, because it also balances the
+* distributed capacitance of the resistors (tap flat within 5 mV after a
+* 0.4 V step).
 xrtop1 VRECT top   VSS sky130_fd_pr__res_high_po w=0.35 l=2100  $ 4.2 Mohm upper arm
 xrtop2 top   sense VSS sky130_fd_pr__res_high_po w=0.35 l=2100
 xrbot1 sense bot1  VSS sky130_fd_pr__res_high_po w=0.35 l=3250  $ 9.75 Mohm lower arm
 xrbot2 bot1  bot2  VSS sky130_fd_pr__res_high_po w=0.35 l=3250
 xrbot3 bot2  VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=3250
-xctop VRECT sense sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.45 pF, 2.3 times the lower cap
-xcbot sense VSS   sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF
+xctop VRECT sense sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF
+xcbot sense VSS   sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ 0.65 pF
 
 * ------------------------------------------------------------------------------
-* Error stage
+* Error amplifier
 * ------------------------------------------------------------------------------
-* The coarse input takes over the reference side while VREF is absent, so
-* the clamp then sits lower than with VREF.
-xin_sense  mirror sense  tail  VSS   sky130_fd_pr__nfet_01v8     w=2  l=1 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long and matched, subthreshold
-xin_ref    VRECT  VREF   tail  VSS   sky130_fd_pr__nfet_01v8     w=2  l=1 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xin_coarse VRECT  coarse tail  VSS   sky130_fd_pr__nfet_01v8     w=2  l=1 nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail      tail   bias_n VSS   VSS   sky130_fd_pr__nfet_01v8     w=1  l=2 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmirror    mirror mirror VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1  l=1 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrive_p   drive  mirror VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48  $ current gain 10
-xdrive_n   drive  bias_n VSS   VSS   sky130_fd_pr__nfet_01v8     w=4  l=2 nf=4  ad=0.58 as=0.87 pd=5.16 ps=7.74   $ dead zone, four tail currents
-xrdrive1 drive  rdrive VSS sky130_fd_pr__res_high_po w=0.35 l=2000  $ 4 Mohm load
-xrdrive2 rdrive VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=2000
+* Symmetric OTA into the hold capacitor. Below the set point it pulls hold
+* up to VRECT, which turns the fast path fully off.
+xin_ref   pref  VREF  tail  VSS   sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak inversion
+xin_sense psen  sense tail  VSS   sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdio_ref  pref  pref  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt for headroom at low VRECT
+xdio_sen  psen  psen  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xup       hold  pref  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74  $ gain 4, equal fingers
+xdown_m   ndio  psen  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74  $ gain 4, equal fingers
+xdio_n    ndio  ndio  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdown     hold  ndio  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold hold VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, eight times the fast gate
 
 * ------------------------------------------------------------------------------
-* Shunt driver
+* Hold floor
 * ------------------------------------------------------------------------------
-xgain gate_p drive degen VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrdegen degen VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2  $ 2 kohm, softens the top of the curve
-xgate_p gate_p gate_p VRECT VRECT sky130_fd_pr__pfet_01v8 w=2 l=0.5  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgate_m GATE   gate_p VRECT VRECT sky130_fd_pr__pfet_01v8 w=8 l=0.5  nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ current gain 4
-xgate_n GATE   GATE   VSS   VSS   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ one shunt finger
+* A follower of VREF keeps hold at or above VREF less one Vgs. It charges
+* the hold capacitor within nanoseconds at field-on, so the fast path is
+* armed near 1.5 V before the amplifier has settled. The 100 kohm keeps the
+* follower from rectifying the carrier ripple that the fast device couples
+* onto hold.
+xfloor  VRECT VREF floor VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrfloor floor hold VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ 100 kohm
+
+* ------------------------------------------------------------------------------
+* Fast path
+* ------------------------------------------------------------------------------
+* Common gate from VRECT into 1.9 kohm, so no internal node lies between
+* VRECT and the shunt gate. Standard threshold and 0.25 um length, because
+* an lvt or minimum-length device leaks microamperes at ff and 85 C with
+* 60 mV of gate drive.
+xfast GATE hold VRECT VRECT sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86  $ 0.5 mA near 1 V of gate drive
+xrgate GATE VSS VSS sky130_fd_pr__res_high_po w=1 l=5  $ 1.9 kohm, shunt gate pole near 80 MHz
 cw_gate GATE VSS 30f  $ gate wiring, estimated
-xcfast VRECT GATE sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ fast path to the shunt gate
-cw_drive drive VSS 5f
 
 .ends limiter_sense
 
 .subckt limiter_shunt VRECT GATE LA LB VSS
 
 * NMOS, since a PMOS of this size leaks microamperes at ff and 85 C.
-xshunt   shunt GATE VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=200 ad=58   as=58.58 pd=458   ps=462.58  $ 60 mA at 1.3 V of gate, ss and -40 C
-xshunt_a LA    GATE VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=50  ad=14.5 as=15.08 pd=114.5 ps=119.08  $ coil-end shunts take the peaks
-xshunt_b LB    GATE VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=50  ad=14.5 as=15.08 pd=114.5 ps=119.08
+xshunt   shunt GATE VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=100 ad=29 as=29.58 pd=229 ps=233.58  $ 25 mA at 1 V of gate, ss and -40 C
+xshunt_a LA    GATE VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=200 ad=58 as=58.58 pd=458 ps=462.58  $ coil-end shunts take the peaks
+xshunt_b LB    GATE VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=200 ad=58 as=58.58 pd=458 ps=462.58
 
 rw_shunt VRECT shunt 0.2  $ drain strap, estimated
 

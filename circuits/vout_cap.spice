@@ -2,8 +2,8 @@
 * vout_cap.spice  Regulator load capacitor, 100 pF MIM
 * ==============================================================================
 
-* 28 units of 45 um x 45 um: 114 pF nominal, so the low capacitance corner
-* still holds 100 pF. Units are repeated, not given m.
+* 28 units of 45 um x 45 um give 114 pF nominal, so the low capacitance
+* corner still holds 100 pF. Units are repeated, not given m.
 
 .subckt vout_cap VOUT VSS
 

@@ -37,7 +37,7 @@ CORNERS = {
 }
 
 # Scale 1 of each segment, in um. These are the first-cut sizes; the
-# doubler now uses light 0.5 and heavy 0.7 of them.
+# doubler now uses light 0.4 and heavy 0.7 of them.
 BASE = {"light_n": 5.0, "light_p": 40.0, "heavy_n": 140.0, "heavy_p": 960.0}
 
 DEVICES = {

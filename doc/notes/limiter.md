@@ -2,54 +2,70 @@
 
 ## 1 Design
 
-The limiter shunts the rectified node (VRECT) and both coil ends to VSS. A 0.70 divider of VRECT is compared with VREF by an NMOS pair in weak inversion. Its output current is scaled by ten into a 4 Mohm load with a dead zone of about 110 nA, so the load voltage stays near zero until the divided node comes within a few tens of millivolts of VREF. That voltage drives a degenerated NMOS whose current is mirrored into a diode, and the diode voltage is the common gate of a 400 um shunt on VRECT and two 100 um shunts on the coil ends. A second input device, gated by a diode voltage of 0.55 to 0.75 V, takes over the reference side while VREF is absent. The bias comes from a VREF-gated stack of long NMOS devices, so it is present as soon as VREF is, and from a 12 Mohm resistor, which keeps the coarse path alive without VREF. A 5 pF capacitor from VRECT to the shunt gate adds a fast path.
+The limiter shunts the rectified node (VRECT) and both coil ends to VSS through NMOS devices that share one gate node. The gate is driven by a common-gate PMOS whose source is VRECT and whose gate is a held node (hold), into a 1.9 kohm resistor. A rise of VRECT therefore reaches the shunt gate with one pole only, near 80 MHz, and no bias current is needed for the fast path to act. The gain from VRECT to the shunt gate is about 5 near the clamp level.
 
-The cell is split into limiter_sense and limiter_shunt, so that the limiter_loop testbench can open the loop at the shunt gate.
+The DC level is set by a slow loop. A 0.70 divider of VRECT, compensated by MIM capacitors, is compared with VREF by a symmetric OTA in weak inversion, whose output drives the 2 pF hold capacitor. Below the set point the OTA pulls hold up to VRECT, so the fast device has no gate drive and the limiter draws only its bias, divider and amplifier currents. Above the set point it pulls hold down until the shunt takes the surplus current, which holds VRECT near 1.72 V.
+
+A follower of VREF puts a floor under hold (VREF less one low-threshold Vgs, behind 100 kohm). At field-on the hold capacitor is discharged, and the follower charges it within nanoseconds, so the fast path is armed with its onset near 1.5 V before the OTA has moved. VRECT therefore first clamps at this static level and then climbs to the set point over about 2 us as the OTA raises hold. With VREF absent the floor and the OTA both release hold towards VSS, the fast path turns fully on and VRECT is held well under 1 V. The OTA and the floor take their bias from a 12 Mohm resistor on VRECT, so nothing depends on the bias block.
+
+The cell is split into limiter_sense and limiter_shunt, so that the limiter_loop testbench can open the loop at the shunt gate. Its pins are given in the following table.
+
+| Pin | Function |
+|---|---|
+| VRECT | Rectified node, supply of the cell and drain of the main shunt. |
+| VREF | Reference, gates only. |
+| LA, LB | Coil ends, drains of the coil-end shunts. |
+| VSS | Ground. |
 
 ## 2 Results
 
-Every figure below comes from the schematic, with the corner named in the row, and was made by `signoff sim signoff/gratwin.toml BENCH --corner CORNER` (clamp with `--at amp=2.0`). The DC figures come from a plain ngspice sweep of the cell alone in build/limiter_por.
+Every figure below comes from the schematic. The testbench figures were made by `signoff sim signoff/gratwin.toml BENCH --corner CORNER --out build/limiter2/BENCH`, with `--at amp=2.0` for clamp. The DC transfer comes from a plain ngspice sweep of the cell alone (VRECT forced, coil ends latched, VREF at 1.2 V behind 10 kohm).
 
 The DC transfer of the cell alone is given in the following table.
 
-| Corner | Current at 1.55 V | VRECT at 1 uA | VRECT at 25 mA |
-|---|---|---|---|
-| tt | 0.52 uA | 1.67 V | 1.74 V |
-| ss_cold | 0.43 uA | 1.70 V | 1.75 V |
-| ff_hot | 0.73 uA | 1.64 V | 1.72 V |
+| Corner | Current at 1.55 V | VRECT at 1 uA | VRECT at 1 mA | VRECT at 25 mA |
+|---|---|---|---|---|
+| tt | 0.40 uA | 1.69 V | 1.71 V | 1.71 V |
+| ss_cold | 0.35 uA | 1.70 V | 1.73 V | 1.74 V |
+| ff_hot | 0.50 uA | 1.68 V | 1.70 V | 1.70 V |
 
-The current at 1.55 V is the limiter_leak figure (coil ends latched). The 25 mA points were taken before the fast path and the VREF-gated bias were added, and may have moved by a few millivolts.
-
-The testbench figures are given in the following table.
+The testbench figures are given in the following table. The clamp figures are equal in both ranges, because reset is still asserted during the 4 us run and the range stays light.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| limiter_leak.current_ua | 0.515 | 0.433 | 0.733 | at most 1 |
-| limiter_loop.phase_margin, 1 mA | 53.1 deg | 45.7 deg | 63.8 deg | at least 45 |
-| limiter_loop.phase_margin, 25 mA | -54.6 deg | -54.2 deg | -48.2 deg | at least 45 |
-| clamp.vrect_max | 2.231 V | 2.268 V | 2.166 V | at most 1.95 |
-| clamp.vrect_mean | 1.665 V | 1.708 V | 1.626 V | |
-| clamp.vcoil_max | 3.26 V | 3.29 V | 3.26 V | at most 1.95 |
-| clamp.over_rect_max | 0.925 V | 1.110 V | 0.966 V | at most 0.3 |
-| clamp.under_vss_max | 0.402 V | 0.461 V | 0.373 V | at most 0.3 |
-| clamp.step_vrect_max | 2.221 V | 2.290 V | 2.163 V | at most 1.95 |
+| limiter_leak.current_ua | 0.404 | 0.349 | 0.500 | at most 1 |
+| limiter_loop.phase_margin, 1 mA | 131.6 deg | 112.8 deg | 154.2 deg | at least 45 |
+| limiter_loop.phase_margin, 25 mA | 54.6 deg | 50.1 deg | 57.4 deg | at least 45 |
+| clamp.vrect_max | 1.743 V | 1.782 V | 1.725 V | at most 1.95 |
+| clamp.vrect_mean | 1.732 V | 1.770 V | 1.711 V | |
+| clamp.step_vrect_max | 1.743 V | 1.780 V | 1.726 V | at most 1.95 |
+| clamp.step_overshoot | 11 mV | 15 mV | 14 mV | |
+| clamp.vcoil_max | 2.66 V | 2.83 V | 2.67 V | at most 1.95 |
+| clamp.over_rect_max | 0.964 V | 1.089 V | 0.870 V | at most 0.3 |
+| clamp.under_vss_max | 0.623 V | 0.708 V | 0.570 V | at most 0.3 |
 
-The clamp figures are the same in both ranges, because reset is still asserted during the 4 us run and the range stays light.
+A clamp run takes about 22 s, a limiter_loop run about 4 s and a limiter_leak run about 1 s. The loop crosses over near 70 MHz at 25 mA. The step overshoot is the VRECT peak over its settled mean after a 1 ns field step, so it checks the real loop through the tuned source, the bridge and the storage capacitor.
+
+Two runs of other benches were made with plain ngspice and this cell at tt. In the vref_late deck VRECT peaked at 1.727 V at 2.0 V per side and at 1.431 V at 0.85 V per side, and reset released after VREF came up with VOUT at 1.20 V. In `signoff sim signoff/gratwin.toml frontend --corner tt --out build/limiter2/frontend` the figure vout_dev is 0.044 V against 0.04 V.
 
 ## 3 Failures met
 
-**Bias too slow at field-on.** With the first bias, a 12 Mohm resistor into a PMOS diode, VRECT reached 2.65 V before the limiter did anything. The distributed capacitance of the resistor and the gate area of a slow PMOS mirror kept the error stage unbiased for about 1 us. The tail now also takes a VREF-gated stack, and the mirror uses low-threshold PMOS devices. The peak fell to about 2.2 V.
+**Loop unstable at 25 mA (first design).** The first limiter compared the divided VRECT with VREF in weak inversion and drove the shunt through two mirrors. Each stage put a pole below 20 MHz, the loop crossed over near 6 MHz with 235 degrees of phase shift, and VRECT relaxed at the carrier rate with 0.4 to 0.9 V of ripple and peaks of 2.2 V. An ideal shunt of 0.5 A/V above 1.7 V in the same clamp deck held VRECT at 1.737 V, so the fix was a fast proportional path with the accurate loop kept for the DC level. That is the present design.
 
-**PMOS shunt leakage.** A 600 um pfet_01v8 shunt at 0.15 um leaks 9.4 uA at ff and 85 C with its gate at VRECT. The shunts are NMOS, which leak about 2 pA/um there.
+**Hold capacitor discharged at field-on.** With hold returned to VSS and no floor, the fast path was fully on at field-on and held VRECT near 1 V until the OTA charged hold at about 0.2 V/us. The shunt gate could not rise above VRECT, so the coil voltage reached 2.1 V while VRECT was only 1 V. The VREF follower now charges hold at once to its floor.
 
-**Mismatched mirror bins.** A pfet_01v8 of 5 um by 1 um carries less current than one of 0.5 um by 1 um at the same bias. Every mirror in the cell now uses fingers of equal width.
+**Divider tap lagging.** With capacitors in the resistor ratio the tap sat 4% low for several microseconds after a step, because the distributed capacitance of the 14 Mohm divider loads it. The OTA then read VRECT as low and pushed the clamp up by more than 100 mV during field-on. The capacitor ratio is now 2.8, found by a step test of the divider alone, and the tap is flat within 5 mV.
 
-**Low-threshold mirror leakage.** With 0.5 um low-threshold PMOS in the error mirror, drain-induced barrier lowering made the 10-finger output carry 76 times the diode current at ff and 85 C, and the limiter drew 300 uA at 1.55 V. The mirror length is now 1 um.
+**Fast device leakage.** A 120 um pfet_01v8_lvt as the fast device drew 57 uA at ff and 85 C with 60 mV of gate drive, which the OTA output leaves when it pulls hold to VRECT. The device is now a standard-threshold PMOS of 0.25 um length, and the limiter draws 0.50 uA there.
 
-**Loop unstable at 25 mA.** The loop crosses over near 6 MHz with 235 degrees of phase shift at 25 mA. In the clamp bench this shows as a relaxation at the carrier rate, with 0.4 to 0.9 V of ripple on VRECT and peaks of 2.2 V. The weak-inversion error stage, the 4 Mohm load and the diode mirrors each add a pole below 20 MHz. More degeneration, more load capacitance or a larger fast-path capacitor did not bring the peak under 2.0 V. An ideal shunt of 0.5 A/V above 1.7 V, put in the same clamp deck at tt, holds VRECT at 1.737 V peak with a 1 ns field step too, so the doubler and storage allow the limit. The next design must have a proportional path with a transconductance near 0.5 S and no pole below about 50 MHz, and keep the slow, accurate loop for DC only. The sub-microampere current at 1.55 V must come from that loop holding the fast path off.
+**Ripple pumped onto hold.** The follower sources current only, so it rectified the carrier ripple that the 160 um fast device couples onto hold, and hold crept up during clamping. A 100 kohm resistor between the follower and hold now filters the ripple.
 
-**Coil-end stress.** The coil ends swing up to 1.1 V above VRECT and 0.46 V below VSS at field-on, before the limiter acts, because the light segment of the bridge is weak. The coil-end shunts reduce the excursion below VSS from 0.95 V to 0.40 V at tt but do not bring any stress figure within its limit.
+**Phase margin at ss and -40 C.** With a 2.7 kohm gate resistor the margin at 25 mA was 44.3 deg at ss_cold. At 1.9 kohm it is 50.1 deg, and the 25 mA clamp level moved by less than 10 mV.
+
+**Coil-end stress not met.** The coil ends rise 0.9 to 1.1 V above VRECT during the first microsecond of the field ramp, before VRECT reaches the clamp level, while the light segment of the bridge charges the storage capacitor. In the clamped state each half cycle starts with the high coil end 0.8 V above VRECT for a few nanoseconds while the bridge commutates. The coil-end shunts, driven by the same gate, sit near 0.75 V of gate drive there and carry about 13 mA each, so they do not bound the swing. Removing them raised under_vss_max from 0.62 V to 0.98 V at tt, so they stay. A separate gate node for the coil-end shunts, behind about six times the resistance, made no difference (vcoil_max 2.58 V). The swing is set by the bridge's light segment and its commutation, so these rows need either a stronger light segment or a clamp driven by the coil-end voltage itself.
+
+**Ripple in the whole front end.** At 1.3 V per side with the heavy range and 1 mA, VRECT ripples between 1.60 and 1.74 V at twice the carrier and VOUT ripples between 1.158 and 1.221 V. With the shunt devices removed from the same deck VRECT ripples between 1.66 and 1.83 V and VOUT between 1.154 and 1.232 V, so the ripple comes from the bridge returning charge in the heavy range and reaches VOUT through the LDO. The limiter reduces it slightly.
 
 ## 4 Not done
 
-The VREF-absent clamp (vref_late) has not been run with this limiter. The limiter_loop bench opens the loop at the shunt gate only; the loop through the tuned source, the bridge and the storage capacitor is seen only in the clamp bench, through step_overshoot (0.52 to 0.58 V).
+The step of the field amplitude from a running state (for example 1.3 V to 2.0 V per side) has not been run. Below the set point hold sits at VRECT, so the fast path is not armed, and the clamp then waits for the OTA to pull hold down. No row covers this case yet. The startup, regulation and brownout benches have not been run with this cell, and no mismatch run has been made of the set point.
