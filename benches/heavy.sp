@@ -56,7 +56,14 @@ meas tran pin         avg pin_inst                 from=$&t_start to=$&t_end
 meas tran qrev        integ v(rev)                 from=$&t_start to=$&t_end
 meas tran rst_min     min v(RST_N)                 from=$&t_start to=$&t_end
 
-if vrect_mean > 0 & vrect_early > 0 & irect_mean > 0 & pin > 0 & qrev >= 0 & rst_min > -1
+* A reset inside the window would force the light range, so it voids the run.
+let measured = vrect_mean > 0 & vrect_early > 0 & irect_mean > 0 & pin > 0 & qrev >= 0
+if measured & rst_min < 0.6
+  echo "error: reset asserted inside the window"
+  let measured = 0
+end
+
+if measured
   let efficiency_pct    = 100*vrect_mean*irect_mean/pin
   let reverse_charge_pc = 1e12*qrev/20
   let drift_mv          = 1e3*(vrect_mean - vrect_early)

@@ -70,6 +70,8 @@ def geometry(width):
 
 def resize(line, width, model=None):
     """Rewrite one instance line with a new width and, optionally, model."""
+    length = float(re.search(r"\bl=(\S+)", line).group(1))
+    width *= length / 0.15
     sizes = geometry(width)
     for key, value in sizes.items():
         text = str(value) if key == "nf" else f"{value:.4g}"
@@ -230,10 +232,10 @@ def plan(name, corners, pmos_list, heavy_list, light_list):
             points.append(dict(corner=corner, pmos=pmos, heavy=heavy, light=light,
                                mode="heavy", load=1e-3, amp=0.85, start=1.22))
     if name in ("light", "all"):
-        for corner, pmos, light, load in itertools.product(
+        for corner, pmos, light, load, heavy in itertools.product(
                 corners or ("tt", "ss_cold"), pmos_list or ("hvt", "svt"),
-                light_list or (0.25, 0.5, 1, 2), (0, 50e-6, 80e-6)):
-            points.append(dict(corner=corner, pmos=pmos, heavy=1, light=light,
+                light_list or (0.25, 0.5, 1, 2), (0, 50e-6, 80e-6), (heavy_list or (1,))[:1]):
+            points.append(dict(corner=corner, pmos=pmos, heavy=heavy, light=light,
                                mode="light", load=load, amp=0.85,
                                start=1.45 if load == 0 else 1.35))
     return points
@@ -250,6 +252,8 @@ def main():
     parser.add_argument("--tstop", default="6u")
     parser.add_argument("--retries", type=int, default=2)
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--doubler", default=str(ROOT / "circuits" / "doubler.spice"),
+                        help="doubler netlist to resize")
     parser.add_argument("--corners", help="comma-separated corners")
     parser.add_argument("--pmos", help="hvt, svt or both")
     parser.add_argument("--heavy", help="heavy-segment scales, comma-separated")
@@ -269,7 +273,7 @@ def main():
                       args.pmos.split(",") if args.pmos else None,
                       numbers(args.heavy), numbers(args.light))
 
-    source = (ROOT / "circuits" / "doubler.spice").read_text()
+    source = Path(args.doubler).read_text()
     with ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
         rows = list(pool.map(lambda p: run_point(p, source, args.tstop, args.retries), points))
 

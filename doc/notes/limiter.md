@@ -19,7 +19,7 @@ The cell is split into limiter_sense and limiter_shunt, so that the limiter_loop
 
 ## 2 Results
 
-Every figure below comes from the schematic. The testbench figures were made by `signoff sim signoff/gratwin.toml BENCH --corner CORNER --out build/limiter2/BENCH`, with `--at amp=2.0` for clamp. The DC transfer comes from a plain ngspice sweep of the cell alone (VRECT forced, coil ends latched, VREF at 1.2 V behind 10 kohm).
+Every figure below comes from the schematic. The testbench figures were made by `signoff sim signoff/gratwin.toml BENCH --corner CORNER` with `--out` under build/limiter2, and `--at amp=2.0` for clamp. The DC transfer comes from a plain ngspice sweep of the cell alone (VRECT forced, coil ends latched, VREF at 1.2 V behind 10 kohm).
 
 The DC transfer of the cell alone is given in the following table.
 
@@ -29,24 +29,24 @@ The DC transfer of the cell alone is given in the following table.
 | ss_cold | 0.35 uA | 1.70 V | 1.73 V | 1.74 V |
 | ff_hot | 0.50 uA | 1.68 V | 1.70 V | 1.70 V |
 
-The testbench figures are given in the following table. The clamp figures are equal in both ranges, because reset is still asserted during the 4 us run and the range stays light.
+The testbench figures were made with the doubler of the current tree (light segment of 2 um and 16 um). The clamp figures are equal in both ranges, because reset is still asserted during the 4 us run and the range stays light. The testbench figures are given in the following table.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | limiter_leak.current_ua | 0.404 | 0.349 | 0.500 | at most 1 |
 | limiter_loop.phase_margin, 1 mA | 131.6 deg | 112.8 deg | 154.2 deg | at least 45 |
 | limiter_loop.phase_margin, 25 mA | 54.6 deg | 50.1 deg | 57.4 deg | at least 45 |
-| clamp.vrect_max | 1.743 V | 1.782 V | 1.725 V | at most 1.95 |
+| clamp.vrect_max | 1.743 V | 1.781 V | 1.725 V | at most 1.95 |
 | clamp.vrect_mean | 1.732 V | 1.770 V | 1.711 V | |
 | clamp.step_vrect_max | 1.743 V | 1.780 V | 1.726 V | at most 1.95 |
 | clamp.step_overshoot | 11 mV | 15 mV | 14 mV | |
-| clamp.vcoil_max | 2.66 V | 2.83 V | 2.67 V | at most 1.95 |
-| clamp.over_rect_max | 0.964 V | 1.089 V | 0.870 V | at most 0.3 |
-| clamp.under_vss_max | 0.623 V | 0.708 V | 0.570 V | at most 0.3 |
+| clamp.vcoil_max | 2.68 V | 2.85 V | 2.67 V | at most 1.95 |
+| clamp.over_rect_max | 0.971 V | 1.099 V | 0.869 V | at most 0.3 |
+| clamp.under_vss_max | 0.645 V | 0.717 V | 0.557 V | at most 0.3 |
 
 A clamp run takes about 22 s, a limiter_loop run about 4 s and a limiter_leak run about 1 s. The loop crosses over near 70 MHz at 25 mA. The step overshoot is the VRECT peak over its settled mean after a 1 ns field step, so it checks the real loop through the tuned source, the bridge and the storage capacitor.
 
-Two runs of other benches were made with plain ngspice and this cell at tt. In the vref_late deck VRECT peaked at 1.727 V at 2.0 V per side and at 1.431 V at 0.85 V per side, and reset released after VREF came up with VOUT at 1.20 V. In `signoff sim signoff/gratwin.toml frontend --corner tt --out build/limiter2/frontend` the figure vout_dev is 0.044 V against 0.04 V.
+Three runs of other benches were made with plain ngspice and this cell at tt. The vref_late runs used the doubler before its last change (light segment of 5 um and 40 um), the startup run the current one. In the vref_late deck VRECT peaked at 1.727 V at 2.0 V per side and at 1.431 V at 0.85 V per side, and reset released after VREF came up with VOUT at 1.20 V. The startup deck gave ready_us of 10.9 us at 0.85 V per side. In `signoff sim signoff/gratwin.toml frontend --corner tt --out build/limiter2/frontend` the figure vout_dev is 0.043 V against 0.04 V (section 3).
 
 ## 3 Failures met
 
@@ -64,8 +64,8 @@ Two runs of other benches were made with plain ngspice and this cell at tt. In t
 
 **Coil-end stress not met.** The coil ends rise 0.9 to 1.1 V above VRECT during the first microsecond of the field ramp, before VRECT reaches the clamp level, while the light segment of the bridge charges the storage capacitor. In the clamped state each half cycle starts with the high coil end 0.8 V above VRECT for a few nanoseconds while the bridge commutates. The coil-end shunts, driven by the same gate, sit near 0.75 V of gate drive there and carry about 13 mA each, so they do not bound the swing. Removing them raised under_vss_max from 0.62 V to 0.98 V at tt, so they stay. A separate gate node for the coil-end shunts, behind about six times the resistance, made no difference (vcoil_max 2.58 V). The swing is set by the bridge's light segment and its commutation, so these rows need either a stronger light segment or a clamp driven by the coil-end voltage itself.
 
-**Ripple in the whole front end.** At 1.3 V per side with the heavy range and 1 mA, VRECT ripples between 1.60 and 1.74 V at twice the carrier and VOUT ripples between 1.158 and 1.221 V. With the shunt devices removed from the same deck VRECT ripples between 1.66 and 1.83 V and VOUT between 1.154 and 1.232 V, so the ripple comes from the bridge returning charge in the heavy range and reaches VOUT through the LDO. The limiter reduces it slightly.
+**Ripple in the whole front end.** With the earlier doubler, at 1.3 V per side with the heavy range and 1 mA, VRECT ripples between 1.60 and 1.74 V at twice the carrier and VOUT ripples between 1.158 and 1.221 V. With the shunt devices removed from the same deck VRECT ripples between 1.66 and 1.83 V and VOUT between 1.154 and 1.232 V, so the ripple comes from the bridge returning charge in the heavy range and reaches VOUT through the LDO. The limiter reduces it slightly.
 
 ## 4 Not done
 
-The step of the field amplitude from a running state (for example 1.3 V to 2.0 V per side) has not been run. Below the set point hold sits at VRECT, so the fast path is not armed, and the clamp then waits for the OTA to pull hold down. No row covers this case yet. The startup, regulation and brownout benches have not been run with this cell, and no mismatch run has been made of the set point.
+The step of the field amplitude from a running state (for example 1.3 V to 2.0 V per side) has not been run. Below the set point hold sits at VRECT, so the fast path is not armed, and the clamp then waits for the OTA to pull hold down. No row covers this case yet. The regulation and brownout benches have not been run with this cell, startup only at tt, and no mismatch run has been made of the set point.
