@@ -26,10 +26,7 @@ xtag VOUT RANGE RST_N 0 tag follow=0 heavy={heavy} iload=1m tload=-1u tload_off=
 * reverse current, VRECT back into the bridge
 brev rev 0 v = 'max(-i(v.xtop.vrect_meter), 0)'
 
-* The tag's arm integrator has no DC path and stops the operating point from
-* converging. Start it at its upper stop, where its current is zero; with
-* follow = 0 nothing reads it.
-.ic v(VRECT)=1.40 v(VOUT)=1.2 v(xtag.arm)=2
+.ic v(VRECT)=1.40 v(VOUT)=1.2
 .save v(VRECT) v(LA) v(LB) i(vin_a) i(v.xtop.vrect_meter) v(rev) v(RST_N) v(VOUT)
 .tran 0.2n 5u 0 0.2n
 
@@ -57,7 +54,10 @@ meas tran qrev        integ v(rev)                 from=$&t_start to=$&t_end
 meas tran rst_min     min v(RST_N)                 from=$&t_start to=$&t_end
 
 * A reset inside the window would force the light range, so it voids the run.
-let measured = vrect_mean > 0 & vrect_early > 0 & irect_mean > 0 & pin > 0 & qrev >= 0
+let measured = 0
+if vrect_mean > 0 & vrect_early > 0 & irect_mean > 0 & pin > 0 & qrev >= 0
+  let measured = 1
+end
 if measured & rst_min < 0.6
   echo "error: reset asserted inside the window"
   let measured = 0

@@ -17,13 +17,15 @@
 * reset input of the tag
 xrst RST_N VSS VSS VOUT VOUT rst_b sky130_fd_sc_hd__inv_1
 
-* time since release, 1 V/us, held between 0 and 2
-barm VSS arm i = 'v(RST_N) > 0.5*v(VOUT) && v(VOUT) > 0.8
-+                 ? (v(arm) < 2 ? 1u : 0) : (v(arm) > 0 ? -1u : 0)'
+* time since release, 1 V/us, held between 0 and 2. The edges are smooth so
+* that the operating point is defined: arm rests at 2 when released, else 0.
+barm VSS arm i = '1u*tanh((2*0.5*(1 + tanh((v(RST_N) - 0.5*v(VOUT))/0.02))
++                          *0.5*(1 + tanh((v(VOUT) - 0.8)/0.02)) - v(arm))/0.02)'
 carm arm VSS 1p
+rarm arm VSS 1G
 
 * range command, 10 ns edges
-bsel_cmd sel_cmd VSS v = 'heavy*(follow > 0.5 && hold < 0.5 ? (v(arm) > 0.5 ? 1 : 0) : 1)'
+bsel_cmd sel_cmd VSS v = 'heavy*(follow > 0.5 && hold < 0.5 ? 0.5*(1 + tanh((v(arm) - 0.5)/0.02)) : 1)'
 rsel     sel_cmd sel 10k
 csel     sel     VSS 1p
 

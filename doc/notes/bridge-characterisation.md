@@ -116,3 +116,41 @@ The table below compares pfet_01v8_hvt with pfet_01v8 in both PMOS segments, hea
 | ss_cold | 2 | standard | 1.215 | 70 | 67.0 | 131.8 |
 
 The high-threshold PMOS returns 35 to 50% less charge at equal width and gains 4 to 9 points of efficiency at tt. It is kept in both segments.
+
+## 6 Chosen sizes
+
+The table below gives the chosen doubler (light 0.4, heavy 0.7) at the three corners, from `python3 scripts/bridge_sweep.py heavy --pmos hvt --corners tt,ss_cold,ff_hot --heavy 0.7 --light 0.4` and the same command with `light`. The light range carries the heavy segment with its gates held off.
+
+| Corner | Range | Load (uA) | VRECT (V) | Ripple (mV) | Efficiency (%) | Reverse charge (pC) |
+|---|---|---|---|---|---|---|
+| tt | heavy | 1000 | 1.236 | 26 | 84.1 | 41.9 |
+| tt | light | 0 | 1.467 | 3 | | 5.0 |
+| tt | light | 50 | 1.390 | 3 | 59.4 | 3.6 |
+| tt | light | 80 | 1.342 | 3 | 68.0 | 3.0 |
+| ss_cold | heavy | 1000 | 1.241 | 24 | 88.3 | 27.3 |
+| ss_cold | light | 0 | 1.501 | 2 | | 4.0 |
+| ss_cold | light | 50 | 1.421 | 2 | 69.0 | 2.5 |
+| ss_cold | light | 80 | 1.370 | 4 | 74.5 | 1.8 |
+| ff_hot | heavy | 1000 | 1.220 | 22 | 81.9 | 35.0 |
+| ff_hot | light | 0 | 1.412 | 4 | | 5.4 |
+| ff_hot | light | 50 | 1.332 | 3 | 50.6 | 4.0 |
+| ff_hot | light | 80 | 1.283 | 3 | 59.2 | 3.2 |
+
+The light range reaches 59% at ff_hot with the 80 uA that it delivers in the IP, and holds at least 1.41 V with no load at every corner. At 50 uA out of the doubler alone it falls to 51% at ff_hot, so the light row depends on the other blocks drawing their share from VRECT. The heavy range gives at least 82% and at most 1.241 V.
+
+With the standard pfet_01v8 in place of the high-threshold device at these sizes, the heavy range gives 77.2% at tt (1.228 V) and 86.7% at ss_cold (1.241 V), and the light range at 80 uA gives 63.2% at tt and 71.0% at ss_cold (same command with `--pmos svt --corners tt,ss_cold`, light points with the first-cut heavy segment).
+
+## 7 Whole front end
+
+The heavy and light testbenches run the same measure on the top cell with every block present and the load on VOUT, so the doubler also supplies the POR, regulator, limiter and bias. The figures below come from the schematic, from `signoff sim signoff/gratwin.toml heavy --corner C` and the same for light.
+
+| Bench | Corner | VRECT (V) | Doubler current | Efficiency (%) | Reverse charge (pC) |
+|---|---|---|---|---|---|
+| heavy | tt | 1.234 | 1.029 mA | 84.3 | 42.2 |
+| heavy | ss_cold | 1.239 | 1.022 mA | 88.6 | 26.9 |
+| heavy | ff_hot | 1.216 | 1.038 mA | 82.3 | 34.4 |
+| light | tt | 1.350 | 70.0 uA | 65.4 | 3.5 |
+| light | ss_cold | 1.394 | 65.8 uA | 72.8 | 2.3 |
+| light | ff_hot | 1.297 | 73.2 uA | 57.8 | 3.5 |
+
+The whole front end agrees with the bare bridge within 0.5 points in the heavy range. In the light range it sits 1 to 3 points below the bare bridge at 80 uA, because the other blocks draw only 16 to 23 uA.
