@@ -61,4 +61,13 @@ xnbias nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 
 * its target. Once settled it passes about 3% of the resistor current.
 xstart pgate VREF top VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* ------------------------------------------------------------------------------
+* Wire loads, estimated
+* ------------------------------------------------------------------------------
+* IBP and IBA run across the die to the por and the ldo.
+cw_ibp   IBP   VSS 20f
+cw_iba   IBA   VSS 20f
+cw_pgate pgate VSS 10f
+cw_top   top   VSS 5f
+
 .ends bias

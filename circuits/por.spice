@@ -147,4 +147,13 @@ xtinv_n released_b timer VSS   VSS   sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad
 xout_p RST_N released_b VOUT VOUT sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xout_n RST_N released_b VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* ------------------------------------------------------------------------------
+* Wire loads, estimated
+* ------------------------------------------------------------------------------
+cw_tap   tap        VSS 8f
+cw_ref   ref        VSS 8f
+cw_first first      VSS 3f
+cw_timer timer      VSS 3f
+cw_rel   released_b VSS 5f
+
 .ends por
