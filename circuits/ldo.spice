@@ -2,9 +2,9 @@
 * ldo.spice  Capless LDO, unity gain from VREF
 * ==============================================================================
 
-* Miller compensation from the pass gate to VOUT. The nulling resistance is a
-* triode PMOS whose gate follows a replica of the pass device, so the zero
-* tracks the output pole from no load to 1 mA.
+* Miller compensation from the amplifier output to VOUT. The nulling
+* resistance is a triode PMOS whose gate follows a replica of the pass device,
+* so the zero tracks the output pole from no load to 1 mA.
 
 .subckt ldo VRECT VREF IBA VOUT DROP VSS
 
@@ -33,11 +33,12 @@ rsense VOUT sense 20
 xshift_ref VRECT VREF  shift_ref VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=11.74
 xshift_out VRECT sense shift_out VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=11.74
 
-* input pair and mirror, 8 uA tail for slew into the pass gate
+* input pair and mirror, 8 uA tail for slew into the pass gate, mirror at
+* L = 2 for load regulation
 xin_out  mirror shift_out tail  VSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=11.74
 xin_ref  gate   shift_ref tail  VSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=11.74
-xload_a  mirror mirror    VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_b  gate   mirror    VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_a  mirror mirror    VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_b  gate   mirror    VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ------------------------------------------------------------------------------
 * Pass device
@@ -46,7 +47,12 @@ xload_b  gate   mirror    VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 a
 * 800 um gives 33 mV at 1 mA with VRECT at 1.14 V, slow and cold. L = 0.18
 * because L = 0.15 leaks more than the minimum load with the gate at its
 * rail, fast and hot.
-xpass VOUT gate VRECT VRECT sky130_fd_pr__pfet_01v8 w=800 l=0.18 nf=160 ad=116 as=117 pd=846 ps=857
+xpass VOUT pass_gate VRECT VRECT sky130_fd_pr__pfet_01v8 w=800 l=0.18 nf=160 ad=116 as=117 pd=846 ps=857
+
+* The pass gate sits behind 22 kohm, a pole near 9 MHz with its own Cgs.
+* Above it the gate rides on VRECT instead of on VOUT through the Miller
+* capacitor, and VRECT ripple at twice the carrier is not passed as current.
+xgate_r gate pass_gate VSS sky130_fd_pr__res_high_po w=0.35 l=21.5
 
 * ------------------------------------------------------------------------------
 * Compensation

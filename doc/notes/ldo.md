@@ -2,9 +2,11 @@
 
 ## 1 Design
 
-The LDO (circuits/ldo.spice) regulates VOUT to VREF with unity gain. A PMOS pass device of 800 um at L = 0.18 um is driven by a five-transistor amplifier whose inputs are shifted down one Vgs by matched lvt NMOS followers, each biased at 1 uA from IBA. The shift keeps the amplifier's tail in saturation with VRECT at 1.14 V. The amplifier's tail is 8 uA so that it can slew the pass gate, and a 5 uA minimum load holds the pass device on at no load.
+The LDO (circuits/ldo.spice) regulates VOUT to VREF with unity gain. A PMOS pass device of 800 um at L = 0.18 um is driven by a five-transistor amplifier whose inputs are shifted down one Vgs by matched lvt NMOS followers, each biased at 1 uA from IBA. The shift keeps the amplifier's tail in saturation with VRECT at 1.14 V. The amplifier's tail is 8 uA so that it can slew the pass gate, and a 5 uA minimum load holds the pass device on at no load. The mirror devices are at L = 2 um, which raises the amplifier's gain from about 53 to about 60 and trims the load regulation.
 
-The loop is compensated by a 4.1 pF Miller capacitor from the pass gate to VOUT. Its nulling resistance is 130 kohm in parallel with a triode PMOS whose gate sits one pass Vsg below VOUT. That voltage comes from a replica at 1/800 of the pass device, with a cascode that holds the replica's drain near VOUT so it also follows the pass device in dropout. The zero therefore tracks the output pole, which moves by about two decades between no load and 1 mA.
+The loop is compensated by a 4.1 pF Miller capacitor from the amplifier output to VOUT. Its nulling resistance is 130 kohm in parallel with a triode PMOS whose gate sits one pass Vsg below VOUT. That voltage comes from a replica at 1/800 of the pass device, with a cascode that holds the replica's drain near VOUT so it also follows the pass device in dropout. The zero therefore tracks the output pole, which moves by about two decades between no load and 1 mA.
+
+The pass gate is fed from the amplifier output through a 22 kohm res_high_po. With the 0.76 pF gate capacitance of the pass device this is a pole near 9 MHz, above the loop's unity-gain frequency (0.2 to 3.1 MHz) and below twice the carrier. At 27 MHz the Miller capacitor ties the amplifier output to VOUT, and without the resistor the pass gate follows VOUT, so the full VRECT ripple appears as source-gate voltage and the pass device passes it as current. Behind the resistor the pass gate rides on VRECT through its own Cgs, and the pass device acts as a current source at the ripple frequency. The resistor costs about 2 degrees of phase margin at the CI corners and 10 to 15 mV on the low point of a 1 us load ramp, because it slows the first response of the pass gate.
 
 DROP comes from a second small pair on the shifted inputs, with 3:2 widths, so it rises once VOUT is about 30 mV below VREF. Without IBA (VREF late or absent) a long PMOS stack pulls the amplifier's mirror down, which holds the pass gate at VRECT, and discharges VOUT.
 
@@ -25,15 +27,15 @@ The cell has these ports.
 
 ## 3 Results
 
-All figures in this section come from the schematic. The benches ran through `signoff sim -j 2 signoff/gratwin.toml BENCH --corner CORNER`. The ldo_dc figures at each corner are the nominal run (`--samples 0`) and the range of the 30 mismatch samples.
+All figures in this section come from the schematic. The benches ran through `signoff sim -j 1 signoff/gratwin.toml BENCH --corner CORNER --out build/ldo2/BENCH`. The ldo_dc figures at each corner are the nominal run and the range of the 30 mismatch samples.
 
 The table below gives the DC output at the four points of ldo_dc, in volts.
 
 | Corner | 1.22 V, no load | 1.22 V, 1 mA | 1.95 V, 1 mA | 1.95 V, no load | 30 samples |
 |---|---|---|---|---|---|
-| tt | 1.2008 | 1.1889 | 1.1954 | 1.2028 | 1.1801 to 1.2141 |
-| ss_cold | 1.1989 | 1.1862 | 1.1945 | 1.2008 | 1.1772 to 1.2131 |
-| ff_hot | 1.2022 | 1.1891 | 1.1951 | 1.2067 | 1.1802 to 1.2176 |
+| tt | 1.2012 | 1.1904 | 1.1969 | 1.2026 | 1.1834 to 1.2120 |
+| ss_cold | 1.1997 | 1.1876 | 1.1962 | 1.2011 | 1.1809 to 1.2108 |
+| ff_hot | 1.2022 | 1.1912 | 1.1970 | 1.2050 | 1.1838 to 1.2144 |
 
 The next table gives the quiescent currents at VRECT 1.55 V and no load from the same runs. The LDO figure includes the 5 uA minimum load and the bias figure includes both 1 uA outputs.
 
@@ -45,62 +47,73 @@ The next table gives the quiescent currents at VRECT 1.55 V and no load from the
 
 Under mismatch at tt the LDO current spans 12.6 to 18.9 uA, because the tail and the minimum load scale with IBA.
 
-The last point of ldo_dc holds VRECT at 1.14 V with 1 mA. VOUT is 1.1175 V at tt, 1.1068 V at ss_cold and 1.1202 V at ff_hot (dropout of 20 to 33 mV), and DROP is at 1.139 V. At 1.55 V and no load DROP is below 0.1 V at every corner.
+The last point of ldo_dc holds VRECT at 1.14 V with 1 mA. VOUT is 1.1177 V at tt, 1.1071 V at ss_cold and 1.1204 V at ff_hot (dropout of 20 to 33 mV), and DROP is at 1.139 V. At 1.55 V and no load DROP is below 0.1 V at every corner.
 
 The loop gain is measured by ldo_loop with a Norton injection across the 20 ohm sense line. The table gives the phase margin in degrees at each point of VRECT and load.
 
 | Corner | 1.22 V, 0 | 1.22 V, 50 uA | 1.22 V, 1 mA | 1.95 V, 0 | 1.95 V, 50 uA | 1.95 V, 1 mA |
 |---|---|---|---|---|---|---|
-| tt | 81.2 | 103.1 | 113.8 | 59.0 | 65.8 | 102.0 |
-| ss_cold | 79.7 | 106.2 | 126.0 | 62.2 | 64.4 | 103.0 |
-| ff_hot | 86.4 | 100.4 | 106.9 | 59.3 | 67.9 | 98.0 |
+| tt | 77.7 | 98.7 | 118.8 | 54.2 | 52.3 | 98.6 |
+| ss_cold | 77.1 | 101.9 | 136.4 | 57.7 | 50.8 | 100.7 |
+| ff_hot | 80.7 | 96.4 | 109.7 | 53.5 | 55.7 | 93.9 |
 
-The unity-gain frequency runs from 250 kHz to 3.0 MHz. The next table gives the output impedance at 1 MHz (ohm) and the supply rejection at 1 MHz (dB) at tt, from the same runs. The other corners are within 30% and 3 dB of these.
+The unity-gain frequency runs from 190 kHz to 3.1 MHz. The next table gives the output impedance at 1 MHz (ohm) and the supply rejection at 1 MHz (dB) at tt, from the same runs. The other corners are within 30% and 3 dB of these.
 
 | Figure | 1.22 V, 0 | 1.22 V, 50 uA | 1.22 V, 1 mA | 1.95 V, 0 | 1.95 V, 50 uA | 1.95 V, 1 mA |
 |---|---|---|---|---|---|---|
-| zout_1mhz_ohm | 1352 | 272 | 26 | 1655 | 364 | 30 |
-| rejection_1mhz_db | 7.9 | 3.1 | 0.9 | 18.3 | 11.5 | 8.8 |
+| zout_1mhz_ohm | 1427 | 278 | 26 | 1811 | 375 | 30 |
+| rejection_1mhz_db | 7.2 | 2.5 | 0.6 | 17.4 | 11.3 | 8.7 |
 
-slow_ramp gives vout_dev of 2.3 mV at tt, 0.2 mV at ss_cold and 5.4 mV at ff_hot. IBA reaches 0.5 uA at VRECT of 0.66, 0.81 and 0.58 V, and VOUT enters 1.16 V at VRECT 1.164 V.
+slow_ramp gives vout_dev of 2.3 mV at tt, 0.7 mV at ss_cold and 4.2 mV at ff_hot. IBA reaches 0.5 uA at VRECT of 0.66, 0.81 and 0.58 V, and VOUT enters 1.16 V at VRECT 1.164 V.
 
-## 4 Special cases
+## 4 Carrier ripple
 
-A load ramp from 0 to 1 mA in 1 us with VRECT forced behind 1 ohm (a bench in the work folder, not a project bench) gives a VOUT low point of 1.127 to 1.142 V and a high point of 1.237 to 1.253 V over the three corners and VRECT of 1.25, 1.55 and 1.95 V.
+In the whole front end at 1.3 V per side, heavy range and 1 mA, the bridge pulls VRECT down by about 140 mV in 8 ns at each commutation, so VRECT carries a sawtooth of 1.61 to 1.76 V at 27 MHz. The frontend bench judges the largest distance of VOUT from VREF while loaded. The table gives its figures from `signoff sim signoff/gratwin.toml frontend --corner CORNER --out build/ldo2/frontend`, with the first cut of the LDO for comparison.
 
-Carrier ripple on VRECT reaches VOUT almost unattenuated at 1 mA. With 100 mV peak to peak at 13.56 MHz on VRECT (1.6 V, 1 mA) VOUT carries 85 to 89 mV peak to peak at all three corners. At 1 mA the output pole sits near the carrier, and the Miller capacitor ties the pass gate to VOUT rather than to VRECT. For this compensation the fraction of ripple that passes is about the output pole over the carrier frequency, and that pole must stay above the loop's unity-gain frequency. The rows that use the low and high points of VOUT therefore depend on the carrier ripple that reaches VRECT.
+| Corner | LDO | VOUT low (V) | VOUT high (V) | vout_dev (V) |
+|---|---|---|---|---|
+| tt | first cut | 1.1564 | 1.2214 | 0.0430 |
+| tt | gate resistor | 1.1798 | 1.2151 | 0.0196 |
+| ss_cold | gate resistor | 1.1835 | 1.2081 | 0.0160 |
+| ff_hot | gate resistor | 1.1817 | 1.2101 | 0.0177 |
 
-With VREF held at 0, VOUT follows VRECT during a 1 us ramp to 1.9 V (0.95 V at tt, 1.11 V at ff_hot) until the idle stack has risen, and is discharged to below 1 mV within 2 us after. Once VREF arrives, VOUT regulates within 1 us at tt and ff_hot and within 8 us at ss_cold.
+The small-signal transfer from VRECT to VOUT at 27.12 MHz, with VRECT at 1.68 V and 1 mA (an AC run in the work folder), falls from 0.69 to 0.24 at tt, from 0.73 to 0.23 at ss_cold and from 0.67 to 0.26 at ff_hot. The VRECT waveform of the first-cut frontend run at tt, replayed into the LDO alone in the work folder, gives 65 mV peak to peak on VOUT with the first cut and 34 mV with the gate resistor. The mean of VOUT under that ripple is 3.6 mV below VREF.
 
-The loop and the step were also run at crossed corners, outside CI, with the work-folder benches. The table gives the least phase margin of the six points, the step's lowest low point over VRECT of 1.25, 1.55 and 1.95 V, and the output at 1.14 V and 1 mA.
+## 5 Special cases
 
-| Corner | Least margin (deg) | Step low point (V) | VOUT at 1.14 V, 1 mA (V) |
+A load ramp from 0 to 1 mA in 1 us with VRECT forced behind 1 ohm (a bench in the work folder, not a project bench) gives a VOUT low point of 1.112 to 1.130 V and a high point of 1.239 to 1.255 V over the three corners and VRECT of 1.25, 1.55 and 1.95 V.
+
+With VREF held at 0, VOUT follows VRECT during a 1 us ramp to 1.9 V (1.00 V at tt, 0.82 V at ss_cold, 1.22 V at ff_hot) until the idle stack has risen, and is discharged to below 1 mV before VREF arrives at 20 us. Once VREF has risen, VOUT enters 1.16 V within 1.0 us at tt, 0.2 us at ff_hot and 3.3 us at ss_cold (work folder, VRECT forced).
+
+The loop, the ramp and the dropout were also run at crossed corners, outside CI, with the work-folder benches. The table gives the least phase margin of the six points, the ramp's lowest low point over VRECT of 1.25, 1.55 and 1.95 V, and the output at 1.14 V and 1 mA.
+
+| Corner | Least margin (deg) | Ramp low point (V) | VOUT at 1.14 V, 1 mA (V) |
 |---|---|---|---|
-| ss, 85 C, high R and C | 63 | 1.130 | 1.1190 |
-| ff, -40 C, low R and C | 57 | 1.150 | 1.1177 |
-| tt, high R and C | 61 | 1.136 | 1.1180 |
-| tt, low R and C | 57 | 1.146 | 1.1192 |
-| ss, -40 C, low R and C | 58 | 1.129 | 1.1087 |
-| ff, 85 C, high R and C | 62 | 1.111 | 1.1199 |
-| sf, -40 C, high R and C | 54 | 1.153 | 1.0836 |
-| fs, 85 C, low R and C | 62 | 1.130 | 1.1259 |
+| ss, 85 C | 56.8 | 1.119 | 1.1181 |
+| ff, -40 C | 46.2 | 1.143 | 1.1169 |
+| sf, -40 C, high R and C | 41.7 | 1.145 | 1.0827 |
+| fs, 85 C, low R and C | 55.6 | 1.118 | 1.1250 |
+| tt, high R and C | 55.4 | 1.122 | 1.1171 |
+| tt, low R and C | 49.3 | 1.137 | 1.1183 |
+| ss, -40 C, low R and C | 49.9 | 1.118 | 1.1077 |
+| ff, 85 C, high R and C | 57.2 | 1.094 | 1.1191 |
 
-At sf and -40 C the dropout at 1.14 V is 56 mV, over the 40 mV aim. A pass device of 1000 um brings it to 45 mV at a cost of 1.5 degrees and 5 mV on the step, so it was not taken.
+Three crossed cases miss. At sf and -40 C the margin at 1.95 V and 50 uA is 41.7 degrees (54 with the first cut), and the loop gain at 1.22 V and 1 mA has no unity crossing because the pass device is in dropout there (the first cut crossed at 0 dB with 165 degrees). At ff, 85 C with high R and C the ramp's low point is 1.094 V, under the 1.10 V of the step row, against 1.111 V with the first cut. The dropout at sf and -40 C (57 mV) is that of the first cut. A wider nulling PMOS (20 um) restores 55 degrees at sf and -40 C, but the ramp's low point at ss_cold then falls to 1.088 V, so it was not taken.
 
-Some of the project's whole-circuit benches were also run with plain ngspice in the work folder (cells as they stood at the time, schematic, not through signoff). The table gives the results.
+The project's whole-circuit regulation bench was run with `signoff sim -j 2 signoff/gratwin.toml regulation --corner CORNER --at amp=A --at heavy=1 --out build/ldo2/regulation`. The table gives the results.
 
-| Bench | Corner | Condition | Result |
-|---|---|---|---|
-| regulation | tt | amp 0.85, heavy | vout 1.201 and 1.191, vout_min 1.139, vout_max 1.248 |
-| regulation | ss_cold | amp 0.85, heavy | vout_min 1.133, vout_max 1.256 |
-| regulation | tt | amp 1.3, heavy | vout 1.202 and 1.193, vout_min 1.099, vout_max 1.258 |
-| regulation | tt | amp 2.0, heavy | vout_min 0.922, vout_max 1.476 (earlier LDO compensation) |
-| startup | tt, ss_cold, ff_hot | amp 0.85, light | ready_us 9.8, 13.5, 10.1 |
-| quiescent | tt | heavy 0 and 1 | current_ua 24.2 and 24.2 |
+| Corner | amp (V) | vout, no load and 1 mA (V) | vout_min (V) | vout_max (V) |
+|---|---|---|---|---|
+| tt | 0.85 | 1.2015 and 1.1930 | 1.1276 | 1.2508 |
+| tt | 1.3 | 1.2017 and 1.1958 | 1.1281 | 1.2461 |
+| tt | 2.0 | 1.2018 and 1.1959 | 1.1287 | 1.2465 |
+| ss_cold | 1.3 | 1.2003 and 1.1949 | 1.1208 | 1.2412 |
+| ff_hot | 0.85 | 1.2031 and 1.1904 | 1.1210 | 1.2582 |
+| ff_hot | 1.3 | 1.2038 and 1.1959 | 1.1196 | 1.2537 |
 
-At amp 1.3 the low point comes from carrier ripple, not from the step. VRECT swings 1.46 to 1.82 V at the carrier with 1 mA, and VOUT between 1.10 and 1.26 V, while its mean is 1.193 V. At amp 2.0 VRECT swings 1.37 to 2.10 V at the carrier. For the step rows to hold, the carrier ripple on VRECT at 1 mA must stay under about 90 mV peak to peak.
+At ss_cold and 0.85 V per side the bench gives no value, because reset releases at 14.9 us, after the bench's 13 us limit. The first cut of the LDO releases at the same time in the same deck (work folder), and VOUT is in regulation with DROP low from 6 us, so the late release does not come from the LDO.
 
-## 5 Failures met
+## 6 Failures met
 
 The table lists each design failure, its cause and the fix.
 
@@ -111,7 +124,9 @@ The table lists each design failure, its cause and the fix.
 | VOUT 37 mV high at ff_hot, 1.95 V, no load | L = 0.15 um leaked 6.6 uA with the gate 0.13 V below VRECT, more than the minimum load. | L = 0.18 um (13 nA at Vsg = 0), width raised from 600 to 800 um to keep the dropout. |
 | DROP never rose in dropout | The flag read the amplifier's mirror current, but in dropout the output device leaves saturation and the tail current returns to the mirror side. | Separate comparator pair on the shifted inputs. |
 | With VREF at 0, VOUT charged to 1.47 V (tt) and 1.55 V (ff_hot) | No IBA, so the amplifier floated and the pass gate lagged VRECT. | Idle stack pulls the mirror down and discharges VOUT while IBA is absent. |
-| 47 degrees at 1.95 V and no load, ff and -40 C, and tt with low R | The no-load output pole against a 3.2 pF Miller capacitor and 100 kohm. | 4.1 pF and 130 kohm (least margin 54 degrees over all corners run). |
-| Supply ripple at 13.56 MHz passes at 1 mA | See section 4. A bypass capacitor from gate to VRECT (3 to 7 pF) and a current-buffer compensation cut the phase margin at 1.95 V to 6 to 23 degrees. A 6 pF capacitor to VRECT switched in by a second tracking PMOS halved the ripple, but VOUT then fell to 0.90 V on the 1 us load ramp. | Open. |
+| 47 degrees at 1.95 V and no load, ff and -40 C, and tt with low R | The no-load output pole against a 3.2 pF Miller capacitor and 100 kohm. | 4.1 pF and 130 kohm. |
+| frontend vout_dev of 0.043 V at tt against 0.040 V | The Miller capacitor tied the pass gate to VOUT at 27 MHz, so 88% of the VRECT ripple appeared as source-gate voltage. A bypass capacitor from gate to VRECT (3 to 7 pF) and a current-buffer compensation cut the phase margin at 1.95 V to 6 to 23 degrees. A 6 pF capacitor to VRECT switched in by a second tracking PMOS halved the ripple, but VOUT fell to 0.90 V on the 1 us load ramp. | 22 kohm between the amplifier output and the pass gate. |
+| Load ramp low point of 0.98 to 1.09 V with 1 to 4 pF from the pass gate to VRECT behind the gate resistor | The amplifier slews the pass gate with its 8 uA tail, and the added capacitor must be recharged by the full gate swing of 0.34 V. | Capacitor left out. The pass device's own Cgs is enough. |
+| 46 to 48 degrees at 1.95 V and 50 uA with the input pair at L = 2 um | The larger pair loads the 1 uA followers, a pole near 20 MHz. | Only the mirror at L = 2 um. |
 
 The output impedance at 1 MHz and the rejection near 1 MHz miss the budgets of the design review (60 ohm, 20 dB) at no load and at 50 uA. They are budgets, not rows, and the step rows are met on the work-folder ramp above.
