@@ -21,6 +21,10 @@ xfield LA LB 0 field amp=0
 xtop LA LB VRECT VOUT VREF RANGE RST_N 0 gratwin
 xtag VOUT RANGE RST_N 0 tag follow=0 heavy={heavy} iload=0
 
+* With no field the bridge is a latch. Its symmetric operating point, both
+* coil ends near 0.72 V, is metastable, so start it latched.
+.ic v(LA)=1.55 v(LB)=0
+
 .save v(VRECT) v(VOUT) i(vforce)
 .tran 10n 40u
 

@@ -36,3 +36,28 @@ A dip to 0.3 V per side and then to 0.5 V per side took VOUT to 0.12 V, which
 is a new start rather than the case of a dip that resets the tag while VOUT
 stays above 0.6 V. The dip is now to 0.65 V per side for 2 us, which asserts
 reset and leaves VOUT at 0.74 V or more at tt.
+
+## 5 Quiescent current from a metastable bridge
+
+With no field the bridge is a latch, and the operating point of the quiescent
+bench found its symmetric state, both coil ends near 0.72 V, where all four
+switches conduct. The run then left that state and the coil ends flipped
+between the two latched states every few microseconds, so the current averaged
+111 uA at tt with RANGE low against 20.3 uA with RANGE high (whole sign-off
+run, `signoff run signoff/gratwin.toml`, quiescent bench, schematic). Started
+latched (LA at 1.55 V, LB at 0), the same deck draws 20.3 uA with no flipping
+over 40 us. The bench now starts latched, as the limiter leakage bench does.
+The flipping from the symmetric start was not analysed further and no row
+covers it.
+
+## 6 Brown-out during the slow release at ss_cold
+
+At ss_cold reset releases at about 15 us, later than the 14 us at which the
+brown-out bench starts to weaken the field. The tag therefore ramps its 1 mA
+in while VRECT falls at about 0.13 V/us, and VOUT dips to 1.075 V at 16.1 us
+with RST_N high and VRECT still at 1.31 V (whole sign-off run, brownout bench,
+ss_cold, schematic). The POR is not involved, since VRECT stays above its
+assert point. The dip is the LDO's response to a load ramp on a falling
+supply, where its rejection at 1 MHz is only 1 to 17 dB. The case is kept as
+it is and listed as a miss. At tt and ff_hot the release comes first and the
+row is met (1.121 V and 1.134 V).
