@@ -13,8 +13,8 @@ The architecture was reviewed before any circuit was designed, by working
 concrete cases through the plan with arithmetic and square-law transients of
 the bridge. A second review of the plan added the cases of section 2. Each
 finding below gives the failing case, its severity, the fix and the bench or
-run that covers it. Status columns give the state of the schematic at the
-runs named in the README's results table.
+run that covers it. Section 4 gives the state of each in the whole
+sign-off run that the README names.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -165,15 +165,21 @@ Each case was run on the shortest bench that shows it.
    * - 2
      - A divided VRECT compared with 1.2 V cannot assert below 1.20 V.
      - Serious
-     - The POR compares against a fixed fraction of VREF.
-     - por bench (por_release, por_hysteresis).
+     - The POR compares the divided VRECT against 0.6 of VREF, taken
+       through a 20 Mohm divider that draws 60 nA of the IP's 0.1 uA from
+       VREF. The divider's error is inside the measured spread.
+     - por bench (por_release, por_hysteresis, 30 samples at each corner).
    * - 3
      - The limiter stability bench breaks a loop fed through 20 ohm, which
        leaves out the real loop through the tuned source, the bridge and the
        1 nF.
      - Serious
-     - A check of the loop at the carrier with the doubler and tuned source.
-     - limiter_loop bench; see the pending list.
+     - Not built as suggested. The limiter's fast path is a common-gate
+       shunt with no inner node, and the clamp bench's field step shows 11
+       to 15 mV of overshoot through the real loop. A tone-injection margin
+       at the carrier in both ranges is on the pending list.
+     - limiter_loop bench (the loop broken at 20 ohm); clamp bench
+       (step_overshoot, printed, no row).
    * - 4
      - RANGE held high through reset latches the heavy bridge before
        release, and VRECT never reaches the release threshold.
@@ -181,3 +187,80 @@ Each case was run on the shortest bench that shows it.
      - SEL is forced low while RST_N is low, so the IP always releases from
        the light range.
      - startup bench with RANGE tied to VOUT (own row).
+
+3. Changes to the architecture
+------------------------------
+
+The fixes above changed the architecture in three places. Each change was
+checked by the runs named in its row, not by a separate review.
+
+.. list-table:: Architecture changes
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Reason
+   * - range_shift takes RST_N as a port
+     - SEL is held low while RST_N is low, so the IP always starts and
+       releases from the light range (second review, case 4).
+   * - LDO dropout at most 40 mV at 1 mA with VRECT at 1.14 V
+     - With the POR's lowest assert point at 1.14 V, VOUT stays at or above
+       1.10 V while RST_N is high (second review, case 1).
+   * - POR reference at 0.6 of VREF
+     - An assert point below 1.20 V cannot be had against VREF itself
+       (second review, case 2).
+
+4. Status
+---------
+
+The table gives the state of each finding's rows in the whole sign-off run
+named in the README's results, all on the schematic.
+
+.. list-table:: Status of the findings
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Finding
+     - State
+   * - 1
+     - heavy_efficiency met, worst 82.3 % (ff_hot). rect_voltage missed, worst 1.216 V (ff_hot), listed as pending with three attempts.
+   * - 2
+     - light_efficiency met, worst 57.8 % (ff_hot).
+   * - 3
+     - clamp met, worst 1.784 V (ss_cold). limiter_stability met, worst 50.1 deg (ss_cold).
+   * - 4
+     - step_low met, worst 1.111 V (ss_cold). step_high met, worst 1.258 V (ff_hot). Output impedance at 1 MHz is 26 ohm at 1 mA but above the 60 ohm budget at light load, where no row applies.
+   * - 5
+     - por_release and por_hysteresis met at every corner under 30 samples. regulation met at 0.85 V per side.
+   * - 6
+     - brownout met at tt (1.121 V) and ff_hot (1.119 V), missed at ss_cold (1.075 V), listed as pending.
+   * - 7
+     - coil_stress, coil_over_rect and coil_under_vss missed (worst 2.853 V, 1.100 V and 0.703 V at ss_cold), listed as pending with one recorded attempt.
+   * - 8
+     - clamp_step met, worst 1.782 V (ss_cold).
+   * - 9
+     - vref_late_clamp met, worst 1.752 V. vref_late_release met, VREF at release 1.199 V.
+   * - 10
+     - por_release met (1.295 to 1.329 V), por_hysteresis met (135 to 146 mV), startup met, worst 14.9 us (ss_cold).
+   * - 11
+     - The whole run took 373 s on 8 cores.
+   * - 12
+     - function_typical met, 19.6 mV at tt. function met, worst 19.6 mV.
+   * - 13
+     - Ripple figures are taken from the bridge characterisation runs.
+   * - 14
+     - The doubler's devices and straps are sized for 100 mA peak.
+   * - 15
+     - 1.12 nF nominal.
+   * - 16
+     - Every bench drives RANGE through the tag fragment.
+   * - 17
+     - reset_held met, worst 1.111 V (ss_cold).
+   * - Case 1
+     - reset_held met. ldo_dropout met, worst 1.107 V (ss_cold).
+   * - Case 2
+     - por_release and por_hysteresis met.
+   * - Case 3
+     - Open, listed as pending.
+   * - Case 4
+     - startup_range_high met, worst 14.9 us. dip_recovery met, worst 8.4 us.
