@@ -263,4 +263,4 @@ named in the README's results, all on the schematic.
    * - Case 3
      - Open, listed as pending.
    * - Case 4
-     - startup_range_high met, worst 14.9 us. dip_recovery met, worst 8.4 us.
+     - startup_range_high met, worst 14.9 us. dip_recovery met, worst 10.6 us (ss_cold), from the field-dip bench run named in the README.

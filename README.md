@@ -64,6 +64,12 @@ signoff/pending with their reasons. The run took 373 s on 8 cores; CI prints
 its own wall time. Its last line was SIGNOFF OPEN, so this first cut is not
 signed off.
 
+(1) After that run the field-dip bench was found to reach its case only at
+tt and ff_hot, because at ss_cold the first release came after the dip. The
+dip now starts at 17 us, after the slowest first release, and the row's
+figures come from `signoff sim signoff/gratwin.toml field_dip --corner
+tt,ss_cold,ff_hot` on the bench as committed (schematic).
+
 | Row | Limit | Worst | Where | Range over all runs | Status |
 |---|---|---|---|---|---|
 | Heavy-range efficiency, 0.85 V per side, 1 mA | at least 60 % | 82.322 % | ff_hot amp=0.85 heavy=1 | 82.322 to 88.552 % | met |
@@ -95,7 +101,7 @@ signed off.
 | VOUT while RST_N is high, 0.72 V per side, tag loads 1 mA | at least 1.1 V | 1.075 V | ss_cold amp=0.72 | 1.075 to 1.1213 V | missed |
 | RST_N low point after release, regulation run at 0.85 V per side | at least 1 V | 1.1108 V | ss_cold amp=0.85 heavy=1 | 1.1108 to 1.1865 V | met |
 | Field-on at 0.85 V per side with RANGE tied to VOUT, no load | at most 20 us | 14.904 us | ss_cold amp=0.85 heavy=1 | 9.6799 to 14.904 us | met |
-| Release after a 2 us field dip to 0.65 V, RANGE held high | at most 20 us | 8.3638 us | ff_hot amp=0.85 heavy=1 | 0.50214 to 8.3638 us | met |
+| Release after a 2 us field dip to 0.65 V, RANGE held high | at most 20 us | 10.611 us | ss_cold amp=0.85 heavy=1 | 8.3701 to 10.611 us | met (1) |
 | LDO output at 1 mA with VRECT at 1.14 V (dropout at most 40 mV) | at least 1.1 V | 1.1071 V | ss_cold | 1.1071 to 1.1204 V | met |
 | DROP high in dropout, VRECT at 1.14 V and 1 mA | at least 0.9 V | 1.1388 V | ff_hot | 1.1388 to 1.139 V | met |
 | DROP low while regulating, VRECT at 1.55 V and no load | at least 1 | 1 | tt | 1 to 1 | met |

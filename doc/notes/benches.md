@@ -35,7 +35,8 @@ its current falls linearly to zero. Above 0.2 V nothing changes.
 A dip to 0.3 V per side and then to 0.5 V per side took VOUT to 0.12 V, which
 is a new start rather than the case of a dip that resets the tag while VOUT
 stays above 0.6 V. The dip is now to 0.65 V per side for 2 us, which asserts
-reset and leaves VOUT at 0.74 V or more at tt.
+reset and leaves VOUT at 0.65 V (tt) and 0.64 V (ff_hot). At ss_cold VOUT
+falls to 0.38 V, so there the case is harsher than the review's.
 
 ## 5 Quiescent current from a metastable bridge
 
@@ -61,3 +62,15 @@ assert point. The dip is the LDO's response to a load ramp on a falling
 supply, where its rejection at 1 MHz is only 1 to 17 dB. The case is kept as
 it is and listed as a miss. At tt and ff_hot the release comes first and the
 row is met (1.121 V and 1.134 V).
+
+## 7 Field dip before the first release
+
+In the whole sign-off run the field-dip bench gave a recovery of 0.50 us at
+ss_cold against 8.3 us at tt and ff_hot. At ss_cold the first release comes
+at 14.9 us, after the dip of 12 to 14 us, so the tag had never been released
+or loaded and the bench measured a late start instead of a recovery. The dip
+now runs from 17 us to 19 us, the run lasts 20 us beyond it, and a run whose
+first release comes after 15.5 us is an error. A run that never releases
+again is an error too, since its length after the dip equals the row's limit.
+The recovery is then 9.5, 10.6 and 8.4 us at tt, ss_cold and ff_hot (`signoff
+sim signoff/gratwin.toml field_dip --corner tt,ss_cold,ff_hot`, schematic).
