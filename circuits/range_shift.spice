@@ -13,6 +13,7 @@ xpgb go_b  RST_N VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xnga go_b  RANGE stack VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xngb stack RST_N VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* minimum inverter, it drives only the set stack
 xpgo  go   go_b  VOUT VOUT sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xngo  go   go_b  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

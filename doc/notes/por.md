@@ -30,4 +30,4 @@ The release spread is 17 to 19 mV at each corner, 37 mV over all three. One run 
 
 ## 4 Not done
 
-The POR has not been run with the bias cell missing, nor with VREF ramped late, in this work.
+The POR has not been run on its own with the bias cell missing. With VREF held at 0 for 20 us and then ramped, the whole front end releases reset only once VREF is good (vref_late bench, VREF at release 1.199 V at every corner, whole sign-off run, schematic).
