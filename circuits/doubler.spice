@@ -15,6 +15,13 @@ rw_lb    LB    lb    0.1
 rw_rect  rail  VRECT 0.05
 rw_vss   VSS   gnd   0.05
 
+* Coil-end straps and drain fingers, from the floorplan: a 20 um by 30 um
+* met3/met4 strap and 80 drain fingers each side, about half of it to VRECT.
+cw_la    la    gnd   150f
+cw_lab   la    rail  100f
+cw_lb    lb    gnd   150f
+cw_lbb   lb    rail  100f
+
 cw_gna   gna   gnd   20f
 cw_gnb   gnb   gnd   20f
 cw_gpa   gpa   gnd   60f
@@ -25,10 +32,13 @@ cw_gpb   gpb   gnd   60f
 * ------------------------------------------------------------------------------
 * About 700 ohm each. A stronger segment holds the latch to a higher loop
 * current and loses efficiency at 80 uA (bridge characterisation, section 3).
-xnla la lb gnd  gnd  sky130_fd_pr__nfet_01v8     w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xnlb lb la gnd  gnd  sky130_fd_pr__nfet_01v8     w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xpla la lb rail rail sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xplb lb la rail rail sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* The PMOS pair is long because |Vtp| of the hvt device rises by about 0.12 V
+* from L = 0.15 to 0.5 at ff and 85 C, which widens the dead band where the
+* thresholds fall; the width keeps its strength (light-range note).
+xnla la lb gnd  gnd  sky130_fd_pr__nfet_01v8     w=2  l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xnlb lb la gnd  gnd  sky130_fd_pr__nfet_01v8     w=2  l=0.15 nf=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xpla la lb rail rail sky130_fd_pr__pfet_01v8_hvt w=48 l=0.5  nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xplb lb la rail rail sky130_fd_pr__pfet_01v8_hvt w=48 l=0.5  nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * ------------------------------------------------------------------------------
 * Heavy segment
