@@ -12,11 +12,11 @@ Before the core was drawn, its coil-end wiring was estimated from the floorplan 
 
 ## 3 Failure at the crossings
 
-With the first-cut light segment and the floorplan estimate, the light testbench at the crossings gave the figures below (`signoff sim scripts/crossings.toml light --corner CORNER`, schematic). fs at 85 C and ff at 85 C with high R and C fell below the 57% that the light range was to keep.
+With the first-cut light segment and the floorplan estimate, the light testbench at the crossings gave the figures below (`signoff sim scripts/crossings.toml light --corner CORNER`, schematic). fs at 85 C and ff at 85 C with high R and C fell below the 57% that the light range was to keep. The first cut gave 57.8 to 72.8% over the three corners in its whole sign-off run.
 
 | Corner | First cut (%) | Long light PMOS (%) |
 |---|---|---|
-| tt | 72.8 (whole run of the first cut) | 71.0 |
+| tt | not rerun | 71.0 |
 | ss_cold | not rerun | 76.3 |
 | ff_hot | 57.8 | 63.1 |
 | ss at 85 C | 65.3 | 69.9 |
