@@ -3,12 +3,15 @@
 # ==============================================================================
 
 CONFIG  := signoff/gratwin.toml
+CONFIGS := signoff/gratwin.toml signoff/doubler.toml
 CORNER  ?= tt
 BENCH   ?= frontend
 VENV    := build/venv
 STAMP   := build/.setup
+GDS     := build/gds/doubler.gds
+PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: setup frontend bench test pending lock clean
+.PHONY: setup layout frontend bench test pending lock clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -31,6 +34,16 @@ $(STAMP): requirements.txt
 setup: $(STAMP)
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+$(GDS): layout/doubler.py
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/doubler.py $@
+
+layout: $(GDS)
+
+# ------------------------------------------------------------------------------
 # Main job and single benches
 # ------------------------------------------------------------------------------
 
@@ -43,10 +56,12 @@ bench: $(STAMP)
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
-# The whole run, then the list of what is not met or not built yet.
+# The whole run of each configuration, then the list of what is not met or not
+# built yet. A failure of any run fails the target.
 
-test: $(STAMP)
-	signoff run $(CONFIG); status=$$?; \
+test: $(STAMP) layout
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "Pending (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status
 
