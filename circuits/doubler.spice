@@ -12,10 +12,12 @@
 * ------------------------------------------------------------------------------
 * About 700 ohm each. A stronger segment holds the latch to a higher loop
 * current and loses efficiency at 80 uA (bridge characterisation, section 3).
+* The PMOS pair is long to raise its threshold, which shortens the light
+* range's latched interval at the fast corners.
 xnla   LA  LB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=1   ad=0.58 as=0.58   pd=4.58   ps=4.58
 xnlb   LB  LA    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=1   ad=0.58 as=0.58   pd=4.58   ps=4.58
-xpla   LA  LB    VRECT VRECT sky130_fd_pr__pfet_01v8_hvt w=16  l=0.15 nf=4   ad=2.32 as=3.48   pd=17.16  ps=25.74
-xplb   LB  LA    VRECT VRECT sky130_fd_pr__pfet_01v8_hvt w=16  l=0.15 nf=4   ad=2.32 as=3.48   pd=17.16  ps=25.74
+xpla   LA  LB    VRECT VRECT sky130_fd_pr__pfet_01v8_hvt w=48  l=0.5  nf=12  ad=6.96 as=8.12   pd=51.48  ps=60.06
+xplb   LB  LA    VRECT VRECT sky130_fd_pr__pfet_01v8_hvt w=48  l=0.5  nf=12  ad=6.96 as=8.12   pd=51.48  ps=60.06
 
 * ------------------------------------------------------------------------------
 * Heavy segment

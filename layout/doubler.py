@@ -16,8 +16,8 @@ import klayout.db as db
 DEVICES = {
     "xnla":   ("nfet_01v8",       "LA",  "LB",  "VSS",    2,      0.15, 1),
     "xnlb":   ("nfet_01v8",       "LB",  "LA",  "VSS",    2,      0.15, 1),
-    "xpla":   ("pfet_01v8_hvt",   "LA",  "LB",  "VRECT",  4,      0.15, 4),
-    "xplb":   ("pfet_01v8_hvt",   "LB",  "LA",  "VRECT",  4,      0.15, 4),
+    "xpla":   ("pfet_01v8_hvt",   "LA",  "LB",  "VRECT",  4,      0.5,  12),
+    "xplb":   ("pfet_01v8_hvt",   "LB",  "LA",  "VRECT",  4,      0.5,  12),
     "xnha":   ("nfet_01v8",       "LA",  "gna", "VSS",    5,      0.15, 20),
     "xnhb":   ("nfet_01v8",       "LB",  "gnb", "VSS",    5,      0.15, 20),
     "xpha":   ("pfet_01v8_hvt",   "LA",  "gpa", "VRECT",  5,      0.15, 136),
@@ -50,7 +50,7 @@ BANDS = [
          (2, "full", "xphb", 34), (3, "full", "xpha", 34)],
         [(0, "full", "xphb", 34), (1, "full", "xpha", 34),
          (2, "full", "xpha", 34), (3, "full", "xphb", 34)],
-        [(1, "full", "xpla", 4),  (2, "full", "xplb", 4)],
+        [(1, "full", "xpla", 12), (2, "full", "xplb", 12)],
     ]),
     ("steer_p", "p", [
         [(0, "first", "xtna_p", 2), (0, "second", "xhpa", 1),
