@@ -9,9 +9,10 @@ BENCH   ?= frontend
 VENV    := build/venv
 STAMP   := build/.setup
 GDS     := build/gds/doubler.gds
+MERGED  := build/extracted/doubler_merged.spice
 PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: setup layout frontend bench test pending lock clean
+.PHONY: setup layout merged frontend bench test pending lock clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -43,6 +44,14 @@ $(GDS): layout/doubler.py
 
 layout: $(GDS)
 
+# The front end's benches simulate the core with its fingers merged, since
+# Magic's one device a finger makes every carrier bench several times slower.
+$(MERGED): $(GDS) scripts/merge_fingers.py circuits/doubler.spice
+	signoff extract signoff/doubler.toml doubler
+	python3 scripts/merge_fingers.py build/extracted/doubler.spice $@
+
+merged: $(MERGED)
+
 # ------------------------------------------------------------------------------
 # Main job and single benches
 # ------------------------------------------------------------------------------
@@ -59,7 +68,7 @@ bench: $(STAMP)
 # The whole run of each configuration, then the list of what is not met or not
 # built yet. A failure of any run fails the target.
 
-test: $(STAMP) layout
+test: $(STAMP) layout merged
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "Pending (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
