@@ -46,8 +46,9 @@ layout: $(GDS)
 
 # The front end's benches simulate the core with its fingers merged, since
 # Magic's one device a finger makes every carrier bench several times slower.
-$(MERGED): $(GDS) scripts/merge_fingers.py circuits/doubler.spice
+$(MERGED): $(GDS) scripts/merge_fingers.py tests/test_merge_fingers.py circuits/doubler.spice
 	signoff extract signoff/doubler.toml doubler
+	python3 tests/test_merge_fingers.py
 	python3 scripts/merge_fingers.py build/extracted/doubler.spice $@
 
 merged: $(MERGED)

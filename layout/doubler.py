@@ -82,11 +82,11 @@ STRAP_W        = 3.5
 STRAP_GAP      = 0.75
 SIDE_LINE_W    = 1.0
 SIDE_LINE_GAP  = 0.6
-BUS_H          = 1.5
+BUS_H          = {"bridge": 2.5, "steer": 1.5}
 BUS_GAP        = 0.5
 TRACK_H        = 0.5
 TRACK_PITCH    = 1.0
-TIE_H          = 3.0
+TIE_H          = 4.0
 TIE_GAP        = 0.8
 RING_W         = 0.6
 RING_MARGIN    = 0.8
@@ -168,11 +168,7 @@ def stack(bottom, top_metal, x0, y0, x1, y1):
 # Poly bar and gate strap below the diffusion, drain and source buses in met2
 # and met3 above it, so no wire crosses a gate.
 
-def row_height(finger_w):
-    return 0.55 + finger_w + 0.4 + 2 * BUS_H + BUS_GAP
-
-
-def finger_row(x0, y0, part_x0, part_x1, device, fingers):
+def finger_row(x0, y0, part_x0, part_x1, device, fingers, bus_h):
     model, drain, gate, source, finger_w, length, _ = DEVICES[device]
     pitch = length + SD_W
     diff_x1 = x0 + fingers * length + (fingers + 1) * SD_W
@@ -192,8 +188,8 @@ def finger_row(x0, y0, part_x0, part_x1, device, fingers):
     box("met1", bar_x0, y0 - 0.52, bar_x1, y0 - 0.23)
 
     # drain and source strips
-    drain_bus = (y0 + finger_w + 0.4, y0 + finger_w + 0.4 + BUS_H)
-    source_bus = (drain_bus[1] + BUS_GAP, drain_bus[1] + BUS_GAP + BUS_H)
+    drain_bus = (y0 + finger_w + 0.4, y0 + finger_w + 0.4 + bus_h)
+    source_bus = (drain_bus[1] + BUS_GAP, drain_bus[1] + BUS_GAP + bus_h)
     for strip in range(fingers + 1):
         sx = x0 + strip * pitch
         centre = sx + SD_W / 2
@@ -304,6 +300,7 @@ well_rings = []
 y = 0.0
 
 for band_name, kind, rows in BANDS:
+    bus_h = BUS_H[band_name.split("_")[0]]
     band_top = y
     y -= RING_W + RING_MARGIN
     channel_tracks = []
@@ -320,7 +317,7 @@ for band_name, kind, rows in BANDS:
         channel_tracks.append(tracks)
         if index < len(rows):
             finger_w = max(DEVICES[device][4] for _, _, device, _ in rows[index])
-            y -= 0.4 + 2 * BUS_H + BUS_GAP + finger_w
+            y -= 0.4 + 2 * bus_h + BUS_GAP + finger_w
             row_origins.append((y, finger_w))
             y -= 0.55
     y -= RING_MARGIN
@@ -336,7 +333,7 @@ for band_name, kind, rows in BANDS:
             bus_x0, bus_x1 = part_x0 + 0.3, part_x1 - 0.3
             finger_w = DEVICES[device][4]
             shift = row_w - finger_w
-            drawn = finger_row(part_x0 + 0.8, row_y + shift, bus_x0, bus_x1, device, fingers)
+            drawn = finger_row(part_x0 + 0.8, row_y + shift, bus_x0, bus_x1, device, fingers, bus_h)
             gate, gx0, gy0, gx1, gy1 = drawn["gate"]
             requests[index + 1].setdefault(gate, []).append(("down", gx0, gy0))
             for net, rects in drawn["buses"].items():
