@@ -72,8 +72,10 @@ BANDS = [
 POWER = ["LA", "LB", "VRECT", "VSS"]
 SIDE_NETS = ["SEL", "SEL_B", "gna", "gnb", "gpa", "gpb"]
 
-# Straps in met4 across every band, four to a slot, mirrored in the right half.
-STRAP_ORDER = {0: POWER, 1: POWER, 2: POWER[::-1], 3: POWER[::-1]}
+# Straps in met4 across every band, four to a slot. The right half mirrors
+# the left with LA and LB exchanged, so both coil ends see the same neighbours.
+MIRRORED = ["VSS", "VRECT", "LA", "LB"]
+STRAP_ORDER = {0: POWER, 1: POWER, 2: MIRRORED, 3: MIRRORED}
 
 #  dimension       um
 SLOTS          = 4
