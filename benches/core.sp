@@ -39,7 +39,7 @@ bsink VRECT 0 i = '{iload}*min(max(v(VRECT)/0.2, 0), 1)'
 * reverse current, VRECT back into the bridge
 brev rev 0 v = 'max(-i(vmeter), 0)'
 
-.ic v(VRECT)={heavy_on ? 1.24 : 1.34}
+.ic v(VRECT)={heavy_on ? 1.24 : 1.38}
 .save v(VRECT) v(LA) v(LB) i(vin_a) i(vmeter) v(rev)
 .tran 0.2n {tstop} 0 0.2n
 
@@ -69,10 +69,10 @@ if vrect_mean > 0 & vrect_early > 0 & irect_mean > 0 & pin > 0 & qrev >= 0
   let measured = 1
 end
 
-* A drift above 3 mV a window is more than 1.4 uA in the storage, 2% of the
+* A drift above 2 mV a window is more than 1.4 uA into the storage, 2% of the
 * light load, so the run has not settled.
 let drift_mv = 1e3*(vrect_mean - vrect_early)
-if measured & abs(drift_mv) > 3
+if measured & abs(drift_mv) > 2
   echo "error: VRECT has not settled, drift $&drift_mv mV"
   let measured = 0
 end

@@ -283,7 +283,7 @@ def part_range(slot, part):
 
 
 def channel_nets(rows, index):
-    """Nets met in the channel above row index (gate buses) and below the row before."""
+    """Gate nets of the row above and gate-net buses of the row below."""
     nets = set()
     if index > 0:
         for _, _, device, _ in rows[index - 1]:
@@ -336,7 +336,7 @@ for band_name, kind, rows in BANDS:
             finger_w = DEVICES[device][4]
             shift = row_w - finger_w
             drawn = finger_row(part_x0 + 0.8, row_y + shift, bus_x0, bus_x1, device, fingers, bus_h)
-            gate, gx0, gy0, gx1, gy1 = drawn["gate"]
+            gate, gx0, gy0, _, _ = drawn["gate"]
             requests[index + 1].setdefault(gate, []).append(("down", gx0, gy0))
             for net, rects in drawn["buses"].items():
                 for rect in rects:
