@@ -12,7 +12,7 @@ GDS     := build/gds/doubler.gds
 MERGED  := build/extracted/doubler_merged.spice
 PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: setup layout merged frontend bench test pending lock clean
+.PHONY: setup layout merged plot frontend bench test pending lock clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -52,6 +52,9 @@ $(MERGED): $(GDS) scripts/merge_fingers.py tests/test_merge_fingers.py circuits/
 	python3 scripts/merge_fingers.py build/extracted/doubler.spice $@
 
 merged: $(MERGED)
+
+plot: $(GDS)
+	$(PYTHON) layout/plot.py $(GDS) doc/plots/doubler_layout.png
 
 # ------------------------------------------------------------------------------
 # Main job and single benches
