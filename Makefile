@@ -3,12 +3,16 @@
 # ==============================================================================
 
 CONFIG  := signoff/gratwin.toml
+CONFIGS := signoff/gratwin.toml signoff/doubler.toml
 CORNER  ?= tt
 BENCH   ?= frontend
 VENV    := build/venv
 STAMP   := build/.setup
+GDS     := build/gds/doubler.gds
+MERGED  := build/extracted/doubler_merged.spice
+PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: setup frontend bench test pending lock clean
+.PHONY: setup layout merged plot frontend bench test pending lock clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -31,6 +35,28 @@ $(STAMP): requirements.txt
 setup: $(STAMP)
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+$(GDS): layout/doubler.py
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/doubler.py $@
+
+layout: $(GDS)
+
+# The front end's benches simulate the core with its fingers merged, since
+# Magic's one device a finger makes every carrier bench several times slower.
+$(MERGED): $(GDS) scripts/merge_fingers.py tests/test_merge_fingers.py circuits/doubler.spice
+	signoff extract signoff/doubler.toml doubler
+	python3 tests/test_merge_fingers.py
+	python3 scripts/merge_fingers.py build/extracted/doubler.spice $@
+
+merged: $(MERGED)
+
+plot: $(GDS)
+	$(PYTHON) layout/plot.py $(GDS) doc/plots/doubler_layout.png
+
+# ------------------------------------------------------------------------------
 # Main job and single benches
 # ------------------------------------------------------------------------------
 
@@ -43,10 +69,12 @@ bench: $(STAMP)
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
-# The whole run, then the list of what is not met or not built yet.
+# The whole run of each configuration, then the list of what is not met or not
+# built yet. A failure of any run fails the target.
 
-test: $(STAMP)
-	signoff run $(CONFIG); status=$$?; \
+test: $(STAMP) layout merged
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "Pending (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status
 
