@@ -16,7 +16,7 @@
 xbias_in  IBA       IBA VSS VSS sky130_fd_pr__nfet_01v8 w=2  l=2 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xsink_ref shift_ref IBA VSS VSS sky130_fd_pr__nfet_01v8 w=2  l=2 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xsink_out shift_out IBA VSS VSS sky130_fd_pr__nfet_01v8 w=2  l=2 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xtail     tail      IBA VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=18.32 ps=20.90
+xtail     tail      IBA VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 nf=6 ad=3.48 as=5.22 pd=27.48 ps=31.35
 
 * minimum load, 5 uA, sets the output pole at no load
 xbleed    VOUT      IBA VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.90 pd=11.16 ps=13.74
@@ -33,8 +33,9 @@ rsense VOUT sense 20
 xshift_ref VRECT VREF  shift_ref VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=11.74
 xshift_out VRECT sense shift_out VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=11.74
 
-* input pair and mirror, 8 uA tail for slew into the pass gate, mirror at
-* L = 2 for load regulation
+* Input pair and mirror, mirror at L = 2 for load regulation. The 12 uA
+* tail sets how fast the pass gate falls on a load step. At ss and -40 C the
+* tail sits near 50 mV and gives only about 7 uA.
 xin_out  mirror shift_out tail  VSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=11.74
 xin_ref  gate   shift_ref tail  VSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=11.74
 xload_a  mirror mirror    VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -49,10 +50,12 @@ xload_b  gate   mirror    VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 a
 * rail, fast and hot.
 xpass VOUT pass_gate VRECT VRECT sky130_fd_pr__pfet_01v8 w=800 l=0.18 nf=160 ad=116 as=117 pd=846 ps=857
 
-* The pass gate sits behind 22 kohm, a pole near 9 MHz with its own Cgs.
+* The pass gate sits behind 11 kohm, a pole near 19 MHz with its own Cgs.
 * Above it the gate rides on VRECT instead of on VOUT through the Miller
 * capacitor, and VRECT ripple at twice the carrier is not passed as current.
-xgate_r gate pass_gate VSS sky130_fd_pr__res_high_po w=0.35 l=21.5
+* 22 kohm took 7 mV more off the ripple on VOUT but cost 7 mV on the load
+* ramp's low point, slow and cold.
+xgate_r gate pass_gate VSS sky130_fd_pr__res_high_po w=0.35 l=10.5
 
 * ------------------------------------------------------------------------------
 * Compensation
@@ -87,7 +90,7 @@ xflag_out flag_m shift_out flag_t VSS   sky130_fd_pr__nfet_01v8_lvt w=3    l=1  
 xflag_ref ok     shift_ref flag_t VSS   sky130_fd_pr__nfet_01v8_lvt w=2    l=1   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xflag_la  flag_m flag_m    VRECT  VRECT sky130_fd_pr__pfet_01v8_lvt w=1    l=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 xflag_lb  ok     flag_m    VRECT  VRECT sky130_fd_pr__pfet_01v8_lvt w=1    l=1   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xflag_t   flag_t IBA       VSS    VSS   sky130_fd_pr__nfet_01v8     w=1    l=2   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xflag_t   flag_t IBA       VSS    VSS   sky130_fd_pr__nfet_01v8     w=1    l=4   nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ 0.25 uA, DROP gates only the release
 
 * buffer to VRECT logic, high in dropout
 xinv_p    DROP   ok        VRECT  VRECT sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42  ps=1.42
