@@ -12,6 +12,7 @@ xibp     IBP   IBP   VSS   VSS   sky130_fd_pr__nfet_01v8     w=8 l=2 nf=8 ad=1.1
 xtail    tail  IBP   VSS   VSS   sky130_fd_pr__nfet_01v8     w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16  ps=7.74  $ 0.5 uA comparator tail
 xpbias_n pbias IBP   VSS   VSS   sky130_fd_pr__nfet_01v8     w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58  ps=5.16  $ 0.25 uA into the PMOS reference
 xpbias   pbias pbias VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58  ps=5.16
+xbo_tail bo_t  IBP   VSS   VSS   sky130_fd_pr__nfet_01v8     w=8 l=2 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9  $ 1 uA brown-out tail
 
 * ------------------------------------------------------------------------------
 * Dividers
@@ -112,9 +113,46 @@ xvginv_p  vgood   vgood_b VRECT  VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=
 xvginv_n  vgood   vgood_b VSS    VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
+* VOUT brown-out
+* ------------------------------------------------------------------------------
+* VOUT is divided by 3/4 against the 0.7 VREF tap of the reference divider,
+* so the detector trips at 1.12 V. The capacitors set the same ratio above
+* about 1 MHz, so the tap follows a 1 V/us fall with no lag from the arms.
+xro1  VOUT   ro1    VSS sky130_fd_pr__res_high_po w=0.35 l=300  $ upper arm, 3 strips
+xro2  ro1    ro2    VSS sky130_fd_pr__res_high_po w=0.35 l=300
+xro3  ro2    bo_tap VSS sky130_fd_pr__res_high_po w=0.35 l=300
+xro4  bo_tap ro4    VSS sky130_fd_pr__res_high_po w=0.35 l=300  $ lower arm, 9 strips
+xro5  ro4    ro5    VSS sky130_fd_pr__res_high_po w=0.35 l=300
+xro6  ro5    ro6    VSS sky130_fd_pr__res_high_po w=0.35 l=300
+xro7  ro6    ro7    VSS sky130_fd_pr__res_high_po w=0.35 l=300
+xro8  ro7    ro8    VSS sky130_fd_pr__res_high_po w=0.35 l=300
+xro9  ro8    ro9    VSS sky130_fd_pr__res_high_po w=0.35 l=300
+xro10 ro9    ro10   VSS sky130_fd_pr__res_high_po w=0.35 l=300
+xro11 ro10   ro11   VSS sky130_fd_pr__res_high_po w=0.35 l=300
+xro12 ro11   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=300
+xco_up  bo_tap VOUT sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ 0.6 pF, bottom plate on VOUT
+xco_low bo_tap VSS  sky130_fd_pr__cap_mim_m3_1 w=8  l=8   $ 0.2 pF with the input gate and wiring
+xcref7  rr3    VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, holds the tap against kickback
+
+* Symmetric comparator, so the only high-impedance node is bo_out, which
+* sits at VSS while VOUT is good and swings with little capacitance.
+xbo_in_tap bo_dt  bo_tap bo_t  VSS   sky130_fd_pr__nfet_01v8     w=4 l=1   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ short for speed, offset about 3 mV
+xbo_in_ref bo_dr  rr3    bo_t  VSS   sky130_fd_pr__nfet_01v8     w=4 l=1   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbo_ldt    bo_dt  bo_dt  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbo_ldr    bo_dr  bo_dr  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbo_pt     bo_n   bo_dt  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbo_pr     bo_out bo_dr  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unity, a doubled mirror turned off later at ss
+xbo_nd     bo_n   bo_n   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1 l=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbo_nm     bo_out bo_n   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1 l=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbo_inv_p  bo_ok  bo_out VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbo_inv_n  bo_ok  bo_out VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
 * Release logic
 * ------------------------------------------------------------------------------
-* DROP may hold the release back but is ignored once released.
+* DROP may hold the release back but is ignored once released. The brown-out
+* detector is a fourth input of the release gate, so it asserts reset at once
+* and holds the release delay cleared until VOUT is back above 1.12 V.
 xhold_pa hold   DROP       VRECT  VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold_pb hold   released_b VRECT  VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold_na hold   DROP       hold_s VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -122,9 +160,11 @@ xhold_nb hold_s released_b VSS    VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf
 xgo_pa   go_b   comp       VRECT  VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgo_pb   go_b   vgood      VRECT  VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgo_pc   go_b   hold       VRECT  VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgo_pd   go_b   bo_ok      VRECT  VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fast assert path
 xgo_na   go_b   comp       go_s1  VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgo_nb   go_s1  vgood      go_s2  VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgo_nc   go_s2  hold       VSS    VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgo_nc   go_s2  hold       go_s3  VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgo_nd   go_s3  bo_ok      VSS    VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Release delay
@@ -135,10 +175,11 @@ xdly_src2 dly_2 pbias dly_1 VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2   nf=1 ad=
 xdly_src3 dly_3 pbias dly_2 VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdly_src4 dly_s pbias dly_3 VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdly_on   timer go_b  dly_s VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdly_off  timer go_b  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ fast discharge
+xdly_off  timer go_b  VSS   VSS   sky130_fd_pr__nfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ empties 0.2 pF in about 1 ns
 xctimer timer VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF
 xtinv_p released_b timer VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, to limit crowbar on the slow edge
 xtinv_n released_b timer VSS   VSS   sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbo_rel released_b bo_ok VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ brown-out skips the timer
 
 * ------------------------------------------------------------------------------
 * Output
@@ -155,5 +196,9 @@ cw_ref   ref        VSS 8f
 cw_first first      VSS 3f
 cw_timer timer      VSS 3f
 cw_rel   released_b VSS 5f
+cw_botap bo_tap     VSS 5f
+cw_rr3   rr3        VSS 5f
+cw_boout bo_out     VSS 2f
+cw_book  bo_ok      VSS 5f
 
 .ends por
