@@ -117,7 +117,8 @@ xvginv_n  vgood   vgood_b VSS    VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=
 * ------------------------------------------------------------------------------
 * VOUT is divided by 3/4 against the 0.7 VREF tap of the reference divider,
 * so the detector trips at 1.12 V. The capacitors set the same ratio above
-* about 1 MHz, so the tap follows a 1 V/us fall with no lag from the arms.
+* about 1 MHz, so the tap follows a fall of a few V/us with no lag from the
+* 3 Mohm arms.
 xro1  VOUT   ro1    VSS sky130_fd_pr__res_high_po w=0.35 l=300  $ upper arm, 3 strips
 xro2  ro1    ro2    VSS sky130_fd_pr__res_high_po w=0.35 l=300
 xro3  ro2    bo_tap VSS sky130_fd_pr__res_high_po w=0.35 l=300
@@ -134,16 +135,14 @@ xco_up  bo_tap VOUT sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ 0.6 pF, bottom plate
 xco_low bo_tap VSS  sky130_fd_pr__cap_mim_m3_1 w=8  l=8   $ 0.2 pF with the input gate and wiring
 xcref7  rr3    VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, holds the tap against kickback
 
-* Symmetric comparator, so the only high-impedance node is bo_out, which
-* sits at VSS while VOUT is good and swings with little capacitance.
-xbo_in_tap bo_dt  bo_tap bo_t  VSS   sky130_fd_pr__nfet_01v8     w=4 l=1   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ short for speed, offset about 3 mV
-xbo_in_ref bo_dr  rr3    bo_t  VSS   sky130_fd_pr__nfet_01v8     w=4 l=1   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbo_ldt    bo_dt  bo_dt  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbo_ldr    bo_dr  bo_dr  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbo_pt     bo_n   bo_dt  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbo_pr     bo_out bo_dr  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unity, a doubled mirror turned off later at ss
-xbo_nd     bo_n   bo_n   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1 l=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbo_nm     bo_out bo_n   VSS   VSS   sky130_fd_pr__nfet_01v8     w=1 l=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Single first stage, so the tap side acts on bo_m without a mirror in the
+* path. bo_m rests within 50 mV of VRECT and carries only small gates.
+xbo_in_tap bo_d   bo_tap bo_t  VSS   sky130_fd_pr__nfet_01v8     w=4    l=1    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ short for speed, offset about 3 mV
+xbo_in_ref bo_m   rr3    bo_t  VSS   sky130_fd_pr__nfet_01v8     w=4    l=1    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbo_ld     bo_d   bo_d   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1    l=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbo_lm     bo_m   bo_d   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1    l=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbo_p2     bo_out bo_m   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ off at rest, long so it does not leak hot
+xbo_sink   bo_out IBP    VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16  $ 250 nA, flows only once tripped
 xbo_inv_p  bo_ok  bo_out VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbo_inv_n  bo_ok  bo_out VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -198,6 +197,7 @@ cw_timer timer      VSS 3f
 cw_rel   released_b VSS 5f
 cw_botap bo_tap     VSS 5f
 cw_rr3   rr3        VSS 5f
+cw_bom   bo_m       VSS 2f
 cw_boout bo_out     VSS 2f
 cw_book  bo_ok      VSS 5f
 
