@@ -2,13 +2,13 @@
 
 ## 1 Design
 
-The LDO (circuits/ldo.spice) regulates VOUT to VREF with unity gain. A PMOS pass device of 800 um at L = 0.18 um is driven by a five-transistor amplifier whose inputs are shifted down one Vgs by matched lvt NMOS followers, each biased at 1 uA from IBA. The shift keeps the amplifier's tail in saturation with VRECT at 1.14 V. The amplifier's tail is 8 uA so that it can slew the pass gate, and a 5 uA minimum load holds the pass device on at no load. The mirror devices are at L = 2 um, which raises the amplifier's gain from about 53 to about 60 and trims the load regulation.
+The LDO regulates VOUT to VREF with unity gain. A PMOS pass device of 800 um at L = 0.18 um is driven by a five-transistor amplifier whose inputs are shifted down one Vgs by matched lvt NMOS followers, each biased at 1 uA from IBA. The shift keeps the amplifier's tail in saturation with VRECT at 1.14 V at tt, while at ss and -40 C the tail sits near 50 mV and works in triode. The amplifier's tail is 12 uA so that it can pull the pass gate down on a load step, and a 5 uA minimum load holds the pass device on at no load. The mirror devices are at L = 2 um, which raises the amplifier's gain from about 53 to about 60 and trims the load regulation.
 
 The loop is compensated by a 4.1 pF Miller capacitor from the amplifier output to VOUT. Its nulling resistance is 130 kohm in parallel with a triode PMOS whose gate sits one pass Vsg below VOUT. That voltage comes from a replica at 1/800 of the pass device, with a cascode that holds the replica's drain near VOUT so it also follows the pass device in dropout. The zero therefore tracks the output pole, which moves by about two decades between no load and 1 mA.
 
-The pass gate is fed from the amplifier output through a 22 kohm res_high_po. With the 0.76 pF gate capacitance of the pass device this is a pole near 9 MHz, above the loop's unity-gain frequency (0.2 to 3.1 MHz) and below twice the carrier. At 27 MHz the Miller capacitor ties the amplifier output to VOUT, and without the resistor the pass gate follows VOUT, so the full VRECT ripple appears as source-gate voltage and the pass device passes it as current. Behind the resistor the pass gate rides on VRECT through its own Cgs, and the pass device acts as a current source at the ripple frequency. The resistor costs about 2 degrees of phase margin at the CI corners and 10 to 15 mV on the low point of a 1 us load ramp, because it slows the first response of the pass gate.
+The pass gate is fed from the amplifier output through an 11 kohm res_high_po. With the 0.76 pF gate capacitance of the pass device this is a pole near 19 MHz, above the loop's unity-gain frequency and below twice the carrier. At 27 MHz the Miller capacitor ties the amplifier output to VOUT, and without the resistor the pass gate follows VOUT, so the full VRECT ripple appears as source-gate voltage and the pass device passes it as current. Behind the resistor the pass gate rides on VRECT through its own Cgs, and the pass device acts as a current source at the ripple frequency. The first cut had 22 kohm. Halving it gave back about 2 degrees of phase margin and 6 to 8 mV on the low point of a 1 us load ramp, at the cost of some ripple on VOUT (section 4).
 
-DROP comes from a second small pair on the shifted inputs, with 3:2 widths, so it rises once VOUT is about 30 mV below VREF. Without IBA (VREF late or absent) a long PMOS stack pulls the amplifier's mirror down, which holds the pass gate at VRECT, and discharges VOUT.
+DROP comes from a second small pair on the shifted inputs, with 3:2 widths and a 0.25 uA tail, so it rises once VOUT is about 30 mV below VREF. Without IBA (VREF late or absent) a long PMOS stack pulls the amplifier's mirror down, which holds the pass gate at VRECT, and discharges VOUT.
 
 circuits/vout_cap.spice holds 28 MIM units of 45 um x 45 um, 114 pF nominal and 101 pF at the low capacitance corner.
 
@@ -27,65 +27,68 @@ The cell has these ports.
 
 ## 3 Results
 
-All figures in this section come from the schematic. The benches ran through `signoff sim -j 1 signoff/gratwin.toml BENCH --corner CORNER --out build/ldo2/BENCH`. The ldo_dc figures at each corner are the nominal run and the range of the 30 mismatch samples.
+All figures in this section come from the schematic, made by `signoff sim -j 2 signoff/gratwin.toml ldo_dc ldo_loop quiescent slow_ramp startup --corner tt,ss_cold,ff_hot` on commit a94a404. The ldo_dc figures at each corner are the nominal run and the range of the 30 mismatch samples.
 
 The table below gives the DC output at the four points of ldo_dc, in volts.
 
 | Corner | 1.22 V, no load | 1.22 V, 1 mA | 1.95 V, 1 mA | 1.95 V, no load | 30 samples |
 |---|---|---|---|---|---|
-| tt | 1.2012 | 1.1904 | 1.1969 | 1.2026 | 1.1834 to 1.2120 |
-| ss_cold | 1.1997 | 1.1876 | 1.1962 | 1.2011 | 1.1809 to 1.2108 |
-| ff_hot | 1.2022 | 1.1912 | 1.1970 | 1.2050 | 1.1838 to 1.2144 |
+| tt | 1.2020 | 1.1914 | 1.1977 | 1.2033 | 1.1844 to 1.2127 |
+| ss_cold | 1.2001 | 1.1883 | 1.1966 | 1.2015 | 1.1815 to 1.2109 |
+| ff_hot | 1.2034 | 1.1921 | 1.1980 | 1.2071 | 1.1849 to 1.2167 |
 
-The next table gives the quiescent currents at VRECT 1.55 V and no load from the same runs. The LDO figure includes the 5 uA minimum load and the bias figure includes both 1 uA outputs.
+The next table gives the quiescent currents at VRECT 1.55 V and no load from the same runs. The LDO figure includes the 5 uA minimum load and the bias figure includes both 1 uA outputs. The ldo_quiescent row (at most 20 uA) is judged at tt only.
 
 | Corner | LDO (uA) | Bias (uA) |
 |---|---|---|
-| tt | 16.3 | 2.35 |
-| ss_cold | 12.5 | 2.00 |
-| ff_hot | 18.7 | 2.76 |
+| tt | 19.7 | 2.35 |
+| ss_cold | 13.8 | 2.00 |
+| ff_hot | 22.8 | 2.76 |
 
-Under mismatch at tt the LDO current spans 12.6 to 18.9 uA, because the tail and the minimum load scale with IBA.
+Under mismatch at tt the LDO current spans 15.4 to 22.7 uA, because the tail and the minimum load scale with IBA. The first cut drew 16.3 uA at tt.
 
-The last point of ldo_dc holds VRECT at 1.14 V with 1 mA. VOUT is 1.1177 V at tt, 1.1071 V at ss_cold and 1.1204 V at ff_hot (dropout of 20 to 33 mV), and DROP is at 1.139 V. At 1.55 V and no load DROP is below 0.1 V at every corner.
+The last point of ldo_dc holds VRECT at 1.14 V with 1 mA. VOUT is 1.1186 V at tt, 1.1076 V at ss_cold and 1.1213 V at ff_hot (dropout of 19 to 32 mV), and DROP is at 1.139 V. At 1.55 V and no load DROP is below 0.1 V at every corner.
 
 The loop gain is measured by ldo_loop with a Norton injection across the 20 ohm sense line. The table gives the phase margin in degrees at each point of VRECT and load.
 
 | Corner | 1.22 V, 0 | 1.22 V, 50 uA | 1.22 V, 1 mA | 1.95 V, 0 | 1.95 V, 50 uA | 1.95 V, 1 mA |
 |---|---|---|---|---|---|---|
-| tt | 77.7 | 98.7 | 118.8 | 54.2 | 52.3 | 98.6 |
-| ss_cold | 77.1 | 101.9 | 136.4 | 57.7 | 50.8 | 100.7 |
-| ff_hot | 80.7 | 96.4 | 109.7 | 53.5 | 55.7 | 93.9 |
+| tt | 77.2 | 101.6 | 119.9 | 55.7 | 49.0 | 101.9 |
+| ss_cold | 76.8 | 104.6 | 135.5 | 58.4 | 48.6 | 103.9 |
+| ff_hot | 82.5 | 98.6 | 111.9 | 59.6 | 54.4 | 95.8 |
 
-The unity-gain frequency runs from 190 kHz to 3.1 MHz. The next table gives the output impedance at 1 MHz (ohm) and the supply rejection at 1 MHz (dB) at tt, from the same runs. The other corners are within 30% and 3 dB of these.
+The unity-gain frequency runs from 225 kHz to 4.6 MHz. The lowest margin, 48.6 degrees at 1.95 V and 50 uA at ss_cold, is 2.2 degrees under the first cut's (50.8) and 3.6 degrees above the row's 45. The next table gives the output impedance at 1 MHz (ohm) and the supply rejection at 1 MHz (dB) at tt, from the same runs. The other corners are within 20% and 2 dB of these.
 
 | Figure | 1.22 V, 0 | 1.22 V, 50 uA | 1.22 V, 1 mA | 1.95 V, 0 | 1.95 V, 50 uA | 1.95 V, 1 mA |
 |---|---|---|---|---|---|---|
-| zout_1mhz_ohm | 1427 | 278 | 26 | 1811 | 375 | 30 |
-| rejection_1mhz_db | 7.2 | 2.5 | 0.6 | 17.4 | 11.3 | 8.7 |
+| zout_1mhz_ohm | 1321 | 236 | 23 | 1620 | 278 | 23 |
+| rejection_1mhz_db | 7.5 | 3.6 | 1.1 | 18.5 | 13.9 | 11.1 |
 
-slow_ramp gives vout_dev of 2.3 mV at tt, 0.7 mV at ss_cold and 4.2 mV at ff_hot. IBA reaches 0.5 uA at VRECT of 0.66, 0.81 and 0.58 V, and VOUT enters 1.16 V at VRECT 1.164 V.
+slow_ramp gives vout_dev of 3.0 mV at tt, 1.0 mV at ss_cold and 6.0 mV at ff_hot. IBA reaches 0.5 uA at VRECT of 0.66, 0.81 and 0.58 V, and VOUT enters 1.16 V at VRECT 1.165 V.
 
 ## 4 Carrier ripple
 
-In the whole front end at 1.3 V per side, heavy range and 1 mA, the bridge pulls VRECT down by about 140 mV in 8 ns at each commutation, so VRECT carries a sawtooth of 1.61 to 1.76 V at 27 MHz. The frontend bench judges the largest distance of VOUT from VREF while loaded. The table gives its figures from `signoff sim signoff/gratwin.toml frontend --corner CORNER --out build/ldo2/frontend`, with the first cut of the LDO for comparison.
+In the whole front end at 1.3 V per side, heavy range and 1 mA, the bridge pulls VRECT down by about 140 mV in 8 ns at each commutation, so VRECT carries a sawtooth of 1.61 to 1.76 V at 27 MHz. The frontend bench judges the largest distance of VOUT from VREF while loaded. The table gives its figures for three versions of the cell: the first cut without a gate resistor and the 22 kohm version, both from `signoff sim signoff/gratwin.toml frontend --corner CORNER` on their own commits, and the present cell (11 kohm, 12 uA tail) from `signoff sim -j 2 signoff/gratwin.toml regulation field_dip vref_late frontend --corner tt,ss_cold,ff_hot` on commit a94a404. All are schematic.
 
 | Corner | LDO | VOUT low (V) | VOUT high (V) | vout_dev (V) |
 |---|---|---|---|---|
-| tt | first cut | 1.1564 | 1.2214 | 0.0430 |
-| tt | gate resistor | 1.1798 | 1.2151 | 0.0196 |
-| ss_cold | gate resistor | 1.1835 | 1.2081 | 0.0160 |
-| ff_hot | gate resistor | 1.1817 | 1.2101 | 0.0177 |
+| tt | no gate resistor | 1.1564 | 1.2214 | 0.0430 |
+| tt | 22 kohm | 1.1798 | 1.2151 | 0.0196 |
+| ss_cold | 22 kohm | 1.1835 | 1.2081 | 0.0160 |
+| ff_hot | 22 kohm | 1.1817 | 1.2101 | 0.0177 |
+| tt | 11 kohm | 1.1724 | 1.2180 | 0.0270 |
+| ss_cold | 11 kohm | 1.1785 | 1.2114 | 0.0209 |
+| ff_hot | 11 kohm | 1.1775 | 1.2152 | 0.0219 |
 
-The small-signal transfer from VRECT to VOUT at 27.12 MHz, with VRECT at 1.68 V and 1 mA (an AC run in the work folder), falls from 0.69 to 0.24 at tt, from 0.73 to 0.23 at ss_cold and from 0.67 to 0.26 at ff_hot. The VRECT waveform of the first-cut frontend run at tt, replayed into the LDO alone in the work folder, gives 65 mV peak to peak on VOUT with the first cut and 34 mV with the gate resistor. The mean of VOUT under that ripple is 3.6 mV below VREF.
+The figures in the rest of this section were made with the 22 kohm cell and were not repeated. The small-signal transfer from VRECT to VOUT at 27.12 MHz, with VRECT at 1.68 V and 1 mA (an AC run in the work folder), falls from 0.69 to 0.24 at tt, from 0.73 to 0.23 at ss_cold and from 0.67 to 0.26 at ff_hot. The VRECT waveform of the first-cut frontend run at tt, replayed into the LDO alone in the work folder, gives 65 mV peak to peak on VOUT with the first cut and 34 mV with the gate resistor. The mean of VOUT under that ripple is 3.6 mV below VREF.
 
 ## 5 Special cases
 
-A load ramp from 0 to 1 mA in 1 us with VRECT forced behind 1 ohm (a bench in the work folder, not a project bench) gives a VOUT low point of 1.112 to 1.130 V and a high point of 1.239 to 1.255 V over the three corners and VRECT of 1.25, 1.55 and 1.95 V.
+A load ramp from 0 to 1 mA in 1 us with VRECT forced at 1.32 V behind 1 ohm (a testbench in the work folder, not a project testbench) gives a VOUT low point of 1.1496 V at tt, 1.1327 V at ss_cold and 1.1457 V at ff_hot with the present cell, against 1.1283, 1.1124 and 1.1217 V with the 22 kohm cell. The note on the LDO's load-ramp low point gives the variants that were tried.
 
 With VREF held at 0, VOUT follows VRECT during a 1 us ramp to 1.9 V (1.00 V at tt, 0.82 V at ss_cold, 1.22 V at ff_hot) until the idle stack has risen, and is discharged to below 1 mV before VREF arrives at 20 us. Once VREF has risen, VOUT enters 1.16 V within 1.0 us at tt, 0.2 us at ff_hot and 3.3 us at ss_cold (work folder, VRECT forced).
 
-The loop, the ramp and the dropout were also run at crossed corners, outside CI, with the work-folder benches. The table gives the least phase margin of the six points, the ramp's lowest low point over VRECT of 1.25, 1.55 and 1.95 V, and the output at 1.14 V and 1 mA.
+The loop, the ramp and the dropout were also run at crossed corners, outside CI, with the work-folder benches and the 22 kohm cell, and were not repeated for the present cell. The table gives the least phase margin of the six points, the ramp's lowest low point over VRECT of 1.25, 1.55 and 1.95 V, and the output at 1.14 V and 1 mA.
 
 | Corner | Least margin (deg) | Ramp low point (V) | VOUT at 1.14 V, 1 mA (V) |
 |---|---|---|---|
@@ -100,18 +103,21 @@ The loop, the ramp and the dropout were also run at crossed corners, outside CI,
 
 Three crossed cases miss. At sf and -40 C the margin at 1.95 V and 50 uA is 41.7 degrees (54 with the first cut), and the loop gain at 1.22 V and 1 mA has no unity crossing because the pass device is in dropout there (the first cut crossed at 0 dB with 165 degrees). At ff, 85 C with high R and C the ramp's low point is 1.094 V, under the 1.10 V of the step row, against 1.111 V with the first cut. The dropout at sf and -40 C (57 mV) is that of the first cut. A wider nulling PMOS (20 um) restores 55 degrees at sf and -40 C, but the ramp's low point at ss_cold then falls to 1.088 V, so it was not taken.
 
-The project's whole-circuit regulation bench was run with `signoff sim -j 2 signoff/gratwin.toml regulation --corner CORNER --at amp=A --at heavy=1 --out build/ldo2/regulation`. The table gives the results.
+The project's whole-circuit regulation bench was run with `signoff sim -j 2 signoff/gratwin.toml regulation field_dip vref_late frontend --corner tt,ss_cold,ff_hot` on commit a94a404 (schematic). The table gives the heavy range, where the step rows are judged.
 
 | Corner | amp (V) | vout, no load and 1 mA (V) | vout_min (V) | vout_max (V) |
 |---|---|---|---|---|
-| tt | 0.85 | 1.2015 and 1.1930 | 1.1276 | 1.2508 |
-| tt | 1.3 | 1.2017 and 1.1958 | 1.1281 | 1.2461 |
-| tt | 2.0 | 1.2018 and 1.1959 | 1.1287 | 1.2465 |
-| ss_cold | 1.3 | 1.2003 and 1.1949 | 1.1208 | 1.2412 |
-| ff_hot | 0.85 | 1.2031 and 1.1904 | 1.1210 | 1.2582 |
-| ff_hot | 1.3 | 1.2038 and 1.1959 | 1.1196 | 1.2537 |
+| tt | 0.85 | 1.2022 and 1.1938 | 1.1494 | 1.2404 |
+| tt | 1.3 | 1.2024 and 1.1965 | 1.1514 | 1.2371 |
+| tt | 2.0 | 1.2024 and 1.1967 | 1.1513 | 1.2371 |
+| ss_cold | 0.85 | 1.1994 and 1.1923 | 1.1323 | 1.2406 |
+| ss_cold | 1.3 | 1.2006 and 1.1953 | 1.1395 | 1.2338 |
+| ss_cold | 2.0 | 1.2006 and 1.1955 | 1.1404 | 1.2340 |
+| ff_hot | 0.85 | 1.2046 and 1.1909 | 1.1462 | 1.2466 |
+| ff_hot | 1.3 | 1.2056 and 1.1969 | 1.1451 | 1.2435 |
+| ff_hot | 2.0 | 1.2056 and 1.1970 | 1.1452 | 1.2433 |
 
-At ss_cold and 0.85 V per side the bench gives no value, because reset releases at 14.9 us, after the bench's 13 us limit. The first cut of the LDO releases at the same time in the same deck (work folder), and VOUT is in regulation with DROP low from 6 us, so the late release does not come from the LDO.
+The low point is at least 1.1323 V at every corner and amplitude, above the 1.13 V that the POR's brown-out detector needs, and RST_N stays high through every run (reset_held, lowest 1.1323 V). In the light range VOUT stays between 1.1877 and 1.2154 V. With the 22 kohm cell the low points were 1.1108 V at ss_cold and 0.85 V per side and 1.1196 to 1.1287 V elsewhere.
 
 ## 6 Failures met
 
@@ -128,5 +134,6 @@ The table lists each design failure, its cause and the fix.
 | frontend vout_dev of 0.043 V at tt against 0.040 V | The Miller capacitor tied the pass gate to VOUT at 27 MHz, so 88% of the VRECT ripple appeared as source-gate voltage. A bypass capacitor from gate to VRECT (3 to 7 pF) and a current-buffer compensation cut the phase margin at 1.95 V to 6 to 23 degrees. A 6 pF capacitor to VRECT switched in by a second tracking PMOS halved the ripple, but VOUT fell to 0.90 V on the 1 us load ramp. | 22 kohm between the amplifier output and the pass gate. |
 | Load ramp low point of 0.98 to 1.09 V with 1 to 4 pF from the pass gate to VRECT behind the gate resistor | The amplifier slews the pass gate with its 8 uA tail, and the added capacitor must be recharged by the full gate swing of 0.34 V. | Capacitor left out. The pass device's own Cgs is enough. |
 | 46 to 48 degrees at 1.95 V and 50 uA with the input pair at L = 2 um | The larger pair loads the 1 uA followers, a pole near 20 MHz. | Only the mirror at L = 2 um. |
+| Load-ramp low point of 1.111 V at ss_cold, under the 1.13 V that the brown-out detector needs | At ss and -40 C the tail sits near 50 mV in triode and gives 4.5 of its 8 uA, and the 22 kohm gate resistor slows the pass gate. Wider followers or input pairs gave the tail its headroom but put the pass device in dropout at 1.22 V and 1 mA. | 12 uA tail, 11 kohm gate resistor, dropout flag at 0.25 uA to hold the quiescent budget (note on the LDO's load-ramp low point). |
 
 The output impedance at 1 MHz and the rejection near 1 MHz miss the budgets of the design review (60 ohm, 20 dB) at no load and at 50 uA. They are budgets, not rows, and the step rows are met on the work-folder ramp above.

@@ -4,21 +4,60 @@
 
 The comparator sees 0.6 of VREF, taken from a 20 Mohm divider that draws 60 nA from VREF, against a tap of VRECT. The VRECT divider has three arms of 19, 23 and 7 strips. A switch shorts the lower arm while reset is asserted, so the tap ratio is about 23/42 for the release and 30/49 for the assert. The hysteresis is therefore a ratio, and the comparator offset moves both thresholds together. The inputs sit near 0.72 V, which leaves room for the tail at 1.16 V and -40 C. The first stage has low-threshold PMOS loads, and its mirror output is on the reference side, so a starved stage at low VRECT reads as below threshold.
 
-A VREF-good detector compares VREF with two low-threshold gate-source drops (0.64 V at ff and 85 C, 0.80 V at tt, 0.98 V at ss and -40 C). The release needs the comparator, VREF good and no dropout. Once released, DROP is ignored. A 30 nA current into 0.2 pF gives a release delay of 3 to 5 us. RST_N comes from an inverter on VOUT.
+A VREF-good detector compares VREF with two low-threshold gate-source drops (0.64 V at ff and 85 C, 0.80 V at tt, 0.98 V at ss and -40 C). The release needs the comparator, VREF good, no dropout and VOUT above the brown-out threshold. Once released, DROP is ignored. A 30 nA current into 0.2 pF gives a release delay of 3 to 5 us. RST_N comes from an inverter on VOUT.
 
-## 2 Results
+## 2 VOUT brown-out detector
 
-The figures come from the schematic, made by `signoff sim signoff/gratwin.toml por --corner CORNER`, which runs the 30 mismatch samples of the rows. The bench uses the bias, ldo and vout_cap cells of the project, with the LDO unloaded. The results are given in the following table.
+The brown-out detector watches VOUT itself, because a field loss or a brown-out at full load can take VOUT below 1.10 V while VRECT is still above the comparator's assert point. VOUT is divided by 3/4 in twelve strips of res_high_po (3.6 Mohm, 0.33 uA) and compared with the 0.7 VREF tap of the reference divider, so the detector trips at 1.12 V. MIM capacitors of 0.6 pF and 0.2 pF across the two arms set the same ratio at high frequency, so the tap follows a fast fall of VOUT without the arms' RC lag. The 0.7 VREF tap carries 0.2 pF against the comparator's kickback.
+
+The comparator is a five-transistor stage with a 1 uA tail, whose output bo_m is on the reference side. The tap side therefore acts on bo_m without a mirror in the path. bo_m rests within 50 mV of VRECT, where it drives only a pfet_01v8_lvt of 0.42 um by 1 um into a 250 nA sink, so the second stage draws no current until it trips. Its inverted output bo_ok is a fourth input of the release gate. When VOUT falls below 1.12 V it pulls the gate's output high, which empties the release delay's capacitor within about 1 ns, and a pfet_01v8_lvt also pulls released_b high directly. The release then waits for VOUT to recover and for the full release delay. Before the first release the detector acts only as a release condition, and the dropout flag already holds the release until VOUT is within about 30 mV of VREF.
+
+The ports are unchanged. The table gives the cell's supply currents at VRECT 1.55 V and VOUT 1.2 V with reset released, from a work-folder testbench of the POR alone with an ideal 1 uA IBP source (schematic). The VRECT figure includes the 1 uA of IBP.
+
+| Corner | VRECT (uA) | VOUT (uA) | VREF (nA) |
+|---|---|---|---|
+| tt | 3.21 | 0.33 | 60 |
+| ss_cold | 3.09 | 0.31 | 56 |
+| ff_hot | 4.13 | 0.37 | 66 |
+
+The POR therefore draws 3.5 uA at tt, including IBP, against its budget of 4 uA. Before the detector it drew 2.25 uA in the same testbench.
+
+## 3 Results
+
+The threshold figures come from the schematic, made by `signoff sim -j 2 signoff/gratwin.toml field_loss brownout por --corner tt,ss_cold,ff_hot` on commit a94a404, which runs the 30 mismatch samples of the rows. The por testbench uses the bias, ldo and vout_cap cells of the project, with the LDO unloaded. The table gives the range over the samples.
 
 | Corner | release_v | hysteresis_v | Assert point |
 |---|---|---|---|
-| tt | 1.308 to 1.325 V | 137 to 141 mV | 1.168 to 1.185 V |
-| ss_cold | 1.316 to 1.335 V | 140 to 145 mV | 1.175 to 1.191 V |
-| ff_hot | 1.298 to 1.317 V | 135 to 139 mV | 1.162 to 1.179 V |
+| tt | 1.303 to 1.324 V | 138 to 141 mV | 1.164 to 1.184 V |
+| ss_cold | 1.314 to 1.333 V | 140 to 146 mV | 1.170 to 1.190 V |
+| ff_hot | 1.293 to 1.316 V | 136 to 139 mV | 1.157 to 1.178 V |
 
-The release spread is 17 to 19 mV at each corner, 37 mV over all three. One run takes about 2 s. The cell draws about 2.2 uA from VRECT at 1.5 V, including the 1 uA of IBP, in a bench with an ideal IBP source.
+The detector does not move these points, because VOUT stays above 1.12 V until VRECT is below the assert point in the slow ramp of the por testbench. The lowest release, 1.2928 V at ff_hot sample 29, is 2.8 mV above the specification's 1.29 V.
 
-## 3 Failures met
+The next table gives the brown-out and field-loss rows from the same run. Both print the lowest VOUT while reset is released.
+
+| Corner | brownout (0.72 V per side) | field_loss (0.85 V per side, 1 mA) |
+|---|---|---|
+| tt | 1.1472 V | 1.0655 V |
+| ss_cold | 1.1121 V | 1.0746 V |
+| ff_hot | 1.1448 V | 1.0643 V |
+
+The brownout row (at least 1.10 V) is now met at every corner, against 1.075 V at ss_cold before. The field_loss row (at least 1.10 V) is missed at every corner. After the field falls, the latched bridge returns 1.5 to 4 mA from VRECT into the coil, so VOUT crosses 1.12 V at 2.5 to 2.8 V/us, and the detector responds 15 to 40 ns later. Three attempts are recorded in doc/attempts (field_loss-1 to field_loss-3), with the limit that they found.
+
+The last table gives the other rows that the detector can move, from `signoff sim -j 2 signoff/gratwin.toml ldo_dc ldo_loop quiescent slow_ramp startup --corner tt,ss_cold,ff_hot` and `signoff sim -j 2 signoff/gratwin.toml regulation field_dip vref_late frontend --corner tt,ss_cold,ff_hot`, both on commit a94a404 (schematic). Every one is met.
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| startup, heavy = 0 (us) | 11.38 | 15.01 | 10.15 |
+| startup_range_high (us) | 11.38 | 15.02 | 10.16 |
+| dip_recovery (us) | 9.44 | 11.47 | 8.59 |
+| vref_late_release, lowest of 0.85 and 2.0 V (V) | 1.1993 | 1.1993 | 1.1989 |
+| reset_held, lowest over the regulation runs (V) | 1.1494 | 1.1323 | 1.1451 |
+| quiescent, lowest to highest range (uA) | 25.07 to 25.11 | 18.32 | 30.03 to 34.57 |
+
+The quiescent current at tt rose from 20.3 to 25.1 uA, of which 1.3 uA is the detector and 3.5 uA the LDO's larger tail, against the specification's 50 uA.
+
+## 4 Failures met
 
 **Comparator polarity at low VRECT.** The first comparator had its mirror output on the divided-VRECT side. Below about 1 V the starved stage pulled that node low and the comparator read above threshold at 0.82 V. The output now sits on the reference side.
 
@@ -28,6 +67,8 @@ The release spread is 17 to 19 mV at each corner, 37 mV over all three. One run 
 
 **VREF-good threshold.** A standard NMOS over a low-threshold diode set the threshold at 1.10 V at ss and -40 C, too close to VREF. Both devices are now low-threshold.
 
-## 4 Not done
+**Brown-out detector speed.** The first two detectors asserted 40 to 70 ns after VOUT crossed 1.12 V and gave 1.048 to 1.083 V in the field_loss testbench. The causes and the fixes are in the note on the brown-out detector and in the attempt records.
 
-The POR has not been run on its own with the bias cell missing. With VREF held at 0 for 20 us and then ramped, the whole front end releases reset only once VREF is good (vref_late bench, VREF at release 1.199 V at every corner, whole sign-off run, schematic).
+## 5 Not done
+
+The POR has not been run on its own with the bias cell missing. The detector's offset under mismatch is not judged by any row, and the detector was not run at the crossed corners other than in the field_loss testbench (section 3). The field_loss row stays unmet.
