@@ -53,7 +53,7 @@ The last table gives the other rows that the detector can move, from `signoff si
 | dip_recovery (us) | 9.44 | 11.47 | 8.59 |
 | vref_late_release, lowest of 0.85 and 2.0 V (V) | 1.1993 | 1.1993 | 1.1989 |
 | reset_held, lowest over the regulation runs (V) | 1.1494 | 1.1323 | 1.1451 |
-| quiescent, lowest to highest range (uA) | 25.07 to 25.11 | 18.32 | 30.03 to 34.57 |
+| quiescent, both ranges (uA) | 25.07 to 25.11 | 18.32 | 30.03 to 34.57 |
 
 The quiescent current at tt rose from 20.3 to 25.1 uA, of which 1.3 uA is the detector and 3.5 uA the LDO's larger tail, against the specification's 50 uA.
 
