@@ -88,20 +88,33 @@ A load ramp from 0 to 1 mA in 1 us with VRECT forced at 1.32 V behind 1 ohm (a t
 
 With VREF held at 0, VOUT follows VRECT during a 1 us ramp to 1.9 V (1.00 V at tt, 0.82 V at ss_cold, 1.22 V at ff_hot) until the idle stack has risen, and is discharged to below 1 mV before VREF arrives at 20 us. Once VREF has risen, VOUT enters 1.16 V within 1.0 us at tt, 0.2 us at ff_hot and 3.3 us at ss_cold (work folder, VRECT forced).
 
-The loop, the ramp and the dropout were also run at crossed corners, outside CI, with the work-folder benches and the 22 kohm cell, and were not repeated for the present cell. The table gives the least phase margin of the six points, the ramp's lowest low point over VRECT of 1.25, 1.55 and 1.95 V, and the output at 1.14 V and 1 mA.
+The loop, the ramp and the dropout were also run at crossed corners, outside CI, with work-folder configurations that add those corners and name the cell (ldo_loop and ldo_dc of the project without mismatch samples, and the work-folder ramp at VRECT of 1.25, 1.55 and 1.95 V), schematic. The table gives the least phase margin of the six ldo_loop points, the ramp's lowest low point and the output at 1.14 V and 1 mA, for the present cell and, in parentheses, for the 22 kohm cell.
 
 | Corner | Least margin (deg) | Ramp low point (V) | VOUT at 1.14 V, 1 mA (V) |
 |---|---|---|---|
-| ss, 85 C | 56.8 | 1.119 | 1.1181 |
-| ff, -40 C | 46.2 | 1.143 | 1.1169 |
-| sf, -40 C, high R and C | 41.7 | 1.145 | 1.0827 |
-| fs, 85 C, low R and C | 55.6 | 1.118 | 1.1250 |
-| tt, high R and C | 55.4 | 1.122 | 1.1171 |
-| tt, low R and C | 49.3 | 1.137 | 1.1183 |
-| ss, -40 C, low R and C | 49.9 | 1.118 | 1.1077 |
-| ff, 85 C, high R and C | 57.2 | 1.094 | 1.1191 |
+| ss, 85 C | 53.4 (56.8) | 1.145 (1.119) | 1.1190 (1.1181) |
+| ff, -40 C | 42.9 (46.2) | 1.158 (1.143) | 1.1178 (1.1169) |
+| sf, -40 C, high R and C | 37.9 (41.7) | 1.161 (1.145) | 1.0858 (1.0827) |
+| fs, 85 C, low R and C | 54.0 (55.6) | 1.142 (1.118) | 1.1254 (1.1250) |
+| tt, high R and C | 51.8 (55.4) | 1.146 (1.122) | 1.1181 (1.1171) |
+| tt, low R and C | 46.3 (49.3) | 1.155 (1.137) | 1.1192 (1.1183) |
+| ss, -40 C, low R and C | 48.3 (49.9) | 1.133 (1.118) | 1.1080 (1.1077) |
+| ff, 85 C, high R and C | 60.5 (57.2) | 1.131 (1.094) | 1.1201 (1.1191) |
 
-Three crossed cases miss. At sf and -40 C the margin at 1.95 V and 50 uA is 41.7 degrees (54 with the first cut), and the loop gain at 1.22 V and 1 mA has no unity crossing because the pass device is in dropout there (the first cut crossed at 0 dB with 165 degrees). At ff, 85 C with high R and C the ramp's low point is 1.094 V, under the 1.10 V of the step row, against 1.111 V with the first cut. The dropout at sf and -40 C (57 mV) is that of the first cut. A wider nulling PMOS (20 um) restores 55 degrees at sf and -40 C, but the ramp's low point at ss_cold then falls to 1.088 V, so it was not taken.
+Every least margin falls at 1.95 V and 50 uA. The ramp now clears 1.13 V at every crossed corner, including ff and 85 C with high R and C, where the 22 kohm cell missed the step row. Two crossed cases miss the 45 degrees of the stability row. At ff and -40 C the margin is 42.9 degrees, and at sf and -40 C it is 37.9 degrees, where the loop gain at 1.22 V and 1 mA also has no unity crossing and the dropout is 54 mV, as with the earlier cells. A nulling resistance of about 100 kohm with a 5.1 pF Miller capacitor restores 48.7 degrees at ff and -40 C (43.2 at sf and -40 C, at least 54.9 at the three corners), but the ramp's low point at ss_cold then falls to 1.1276 V, under the 1.13 V that the POR needs, so it was not taken.
+
+The step and reset rows were also run on the whole front end at two crossings, ss at 85 C and ff at -40 C, by `signoff sim -j 2 signoff/gratwin.toml field_loss regulation --corner ss_cold --at temp=85 --at amp=0.85 --at heavy=1` (and with `--corner ff_hot --at temp=-40`), then for regulation alone with `--at amp=1.3,2.0`, on commit a94a404 (schematic). The table gives the heavy range.
+
+| Crossing | amp (V) | vout, no load and 1 mA (V) | vout_min (V) | vout_max (V) | rst_n_min (V) |
+|---|---|---|---|---|---|
+| ss, 85 C | 0.85 | 1.2045 and 1.1940 | 1.1435 | 1.2521 | 1.1435 |
+| ss, 85 C | 1.3 | 1.2046 and 1.1979 | 1.1450 | 1.2468 | 1.1450 |
+| ss, 85 C | 2.0 | 1.2046 and 1.1979 | 1.1456 | 1.2469 | 1.1455 |
+| ff, -40 C | 0.85 | 1.1994 and 1.1904 | 1.1571 | 1.2284 | 1.1571 |
+| ff, -40 C | 1.3 | 1.1999 and 1.1949 | 1.1576 | 1.2258 | 1.1577 |
+| ff, -40 C | 2.0 | 1.1999 and 1.1952 | 1.1580 | 1.2259 | 1.1580 |
+
+Every step, regulation and reset figure is met at both crossings. The field_loss row gives 1.0679 V at ss and 85 C and 1.0805 V at ff and -40 C, and is missed there too. The light range was not run at the crossings.
 
 The project's whole-circuit regulation bench was run with `signoff sim -j 2 signoff/gratwin.toml regulation field_dip vref_late frontend --corner tt,ss_cold,ff_hot` on commit a94a404 (schematic). The table gives the heavy range, where the step rows are judged.
 
