@@ -117,8 +117,8 @@ xvginv_n  vgood   vgood_b VSS    VSS   sky130_fd_pr__nfet_01v8     w=1 l=0.5 nf=
 * ------------------------------------------------------------------------------
 * VOUT is divided by 3/4 against the 0.7 VREF tap of the reference divider,
 * so the detector trips at 1.12 V. The capacitors set the same ratio above
-* about 1 MHz, so the tap follows a fall of a few V/us with no lag from the
-* 3 Mohm arms.
+* about 1 MHz, so the tap follows a fall of a few V/us without the lag of the
+* 3.6 Mohm divider.
 xro1  VOUT   ro1    VSS sky130_fd_pr__res_high_po w=0.35 l=300  $ upper arm, 3 strips
 xro2  ro1    ro2    VSS sky130_fd_pr__res_high_po w=0.35 l=300
 xro3  ro2    bo_tap VSS sky130_fd_pr__res_high_po w=0.35 l=300
