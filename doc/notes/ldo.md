@@ -101,7 +101,7 @@ The loop, the ramp and the dropout were also run at crossed corners, outside CI,
 | ss, -40 C, low R and C | 48.3 (49.9) | 1.133 (1.118) | 1.1080 (1.1077) |
 | ff, 85 C, high R and C | 60.5 (57.2) | 1.131 (1.094) | 1.1201 (1.1191) |
 
-Every least margin falls at 1.95 V and 50 uA. The ramp now clears 1.13 V at every crossed corner, including ff and 85 C with high R and C, where the 22 kohm cell missed the step row. Two crossed cases miss the 45 degrees of the stability row. At ff and -40 C the margin is 42.9 degrees, and at sf and -40 C it is 37.9 degrees, where the loop gain at 1.22 V and 1 mA also has no unity crossing and the dropout is 54 mV, as with the earlier cells. A nulling resistance of about 100 kohm with a 5.1 pF Miller capacitor restores 48.7 degrees at ff and -40 C (43.2 at sf and -40 C, at least 54.9 at the three corners), but the ramp's low point at ss_cold then falls to 1.1276 V, under the 1.13 V that the POR needs, so it was not taken.
+Every least margin falls at 1.95 V and 50 uA. The ramp now clears 1.13 V at every crossed corner, including ff and 85 C with high R and C, where the 22 kohm cell missed the step row. Two crossed cases miss the 45 degrees of the stability row. At ff and -40 C the margin is 42.9 degrees, and at sf and -40 C it is 37.9 degrees, where the loop gain at 1.22 V and 1 mA also has no unity crossing and the dropout is 54 mV, as with the earlier cells. A nulling resistance of about 100 kohm with a 5.1 pF Miller capacitor restores 48.7 degrees at ff and -40 C (43.2 at sf and -40 C, at least 54.9 at the three corners), but the ramp's low point at ss_cold then falls to 1.1276 V, under the 1.13 V that the POR needs, so it was not taken. About 100 kohm with 4.4 pF and a gate resistor of about 7 kohm gives 48.4 degrees at ff and -40 C, 43.0 at sf and -40 C and at least 54.4 at the three corners, with the ramp's low point at 1.1446, 1.1316 and 1.1487 V at ff_hot, ss_cold and tt (work-folder runs at VRECT 1.32 V). Its carrier ripple and the whole front end were not run, so it is not taken yet.
 
 The step and reset rows were also run on the whole front end at two crossings, ss at 85 C and ff at -40 C, by `signoff sim -j 2 signoff/gratwin.toml field_loss regulation --corner ss_cold --at temp=85 --at amp=0.85 --at heavy=1` (and with `--corner ff_hot --at temp=-40`), then for regulation alone with `--at amp=1.3,2.0`, on commit a94a404 (schematic). The table gives the heavy range.
 
