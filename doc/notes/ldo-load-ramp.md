@@ -30,4 +30,4 @@ Wider followers or a wider pair give the tail its headroom at ss_cold, but they 
 
 ## 4 Fix
 
-The tail is 12 uA and the gate resistor 11 kohm, and the dropout flag's tail was halved to 0.25 uA to keep the current at tt under 20 uA. The regulation testbench at ss_cold, 0.85 V per side and heavy = 1 then gives a low point of 1.131 V (commit 032d615, same command as in section 1). The carrier ripple on VOUT in the frontend testbench at tt rose from 0.0196 V to 0.0264 V of vout_dev (`signoff sim` of frontend at tt on a work-folder configuration with this cell, schematic), against the row's 0.040 V.
+The tail is 12 uA and the gate resistor 11 kohm, and the dropout flag's tail was halved to 0.25 uA to keep the current at tt under 20 uA. The regulation testbench at ss_cold, 0.85 V per side and heavy = 1 then gives a low point of 1.131 V (commit 032d615, same command as in section 1). The carrier ripple on VOUT in the frontend testbench at tt rose from 0.0196 V to 0.0270 V of vout_dev (`signoff sim -j 2 signoff/gratwin.toml regulation field_dip vref_late frontend --corner tt,ss_cold,ff_hot` on commit a94a404, schematic), against the row's 0.040 V. That run gives a low point of 1.1323 V at ss_cold and 0.85 V per side and at least 1.1395 V everywhere else in the heavy range.
