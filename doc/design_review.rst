@@ -188,11 +188,104 @@ Each case was run on the shortest bench that shows it.
        the light range.
      - startup bench with RANGE tied to VOUT (own row).
 
-3. Changes to the architecture
+3. Review of the first cut and of the revised plan
+--------------------------------------------------
+
+The landed first cut was reviewed as netlists, waveforms and a clean CI run,
+and the revised plan by arithmetic against the first cut's results. Rows 18
+to 27 below are the findings that the design review numbers 13 to 22, in the
+same order.
+
+.. list-table:: Findings on the first cut and the revised plan
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - 0.85 V per side, heavy range, 1 mA, field to zero over 0.2 us. VRECT
+       falls at about 1 V/us, VOUT follows it at the edge of dropout, and
+       RST_N stays high until VOUT has fallen to 0.2 to 0.8 V.
+     - Serious
+     - A VOUT brown-out detector in the POR against a fraction of VREF near
+       1.12 V, armed after release, asserts RST_N.
+     - field_loss bench (own row field_loss); brownout bench.
+   * - 19
+     - The clamp bench's heavy-range points end inside reset and run in the
+       light range.
+     - Serious
+     - The bench reaches the heavy range before its window, and a run that
+       does not is an error.
+     - clamp bench at heavy = 1 (clamp and its own rows).
+   * - 20
+     - Light-range efficiency had 2.8 points of margin at ff_hot on the
+       schematic before the core was drawn.
+     - Serious
+     - The light PMOS pair at L 0.5 um raises its threshold and shortens
+       the light range's latched interval where thresholds fall.
+     - light bench on the extracted core (light_efficiency); core bench at
+       70 uA (own row of the core's configuration); crossing runs in the
+       light-range note.
+   * - 21
+     - rect_voltage of 1.40 V is out of reach for a latching bridge behind
+       the bench's source.
+     - Serious
+     - None in the specification's circuit. The locked row carries
+       out_of_reach with the three recorded attempts.
+     - heavy bench on the extracted core (rect_voltage, printed unmet).
+   * - 22
+     - An averaged model with an ideal 1:2 ratio on the fundamental of a
+       square wave puts about 8 points of efficiency error into its series
+       resistance.
+     - Minor
+     - The model takes the per-side amplitude as that of the square wave.
+     - Not built yet; the model and its agreement row are on the pending
+       list.
+   * - 23
+     - A VRECT-side assert cannot meet the field-loss case over the POR's
+       window, whose lowest assert point is 1.162 to 1.168 V.
+     - Serious
+     - Reset also watches VOUT (row 18).
+     - field_loss bench.
+   * - 24
+     - The brown-out miss at ss_cold (1.075 V) is the LDO on a falling
+       supply with VRECT 110 mV above dropout, which no VRECT threshold
+       sees.
+     - Serious
+     - The VOUT brown-out detector of row 18, and the LDO's 1 us load-ramp
+       low point raised so that a legal step never reaches it.
+     - brownout bench; regulation bench (step_low; own row reset_held at
+       every amplitude and range of the regulation row).
+   * - 25
+     - Light-range efficiency has no room left in sizing: half, full and
+       double light width gave 58.0, 57.8 and 55.7 % at ff_hot.
+     - Serious
+     - The floorplan's coil-end capacitance in the schematic before drawing,
+       and the longer light PMOS pair of row 20.
+     - light-range note (crossing runs); light bench on the extracted core.
+   * - 26
+     - The CI budget ignored the extracted core, about 344 fingers against
+       20 schematic devices.
+     - Serious
+     - The heavy bench was timed on the extracted core first; the front end
+       simulates a netlist in which Magic's parallel fingers are merged.
+     - CI's printed wall time; layout note.
+   * - 27
+     - Part of the input returns as harmonics (1616 uW at the carrier, 98 uW
+       back at the third harmonic at tt), so efficiency against the
+       carrier's power alone is lower than the specification's figure.
+     - Minor
+     - The datasheet gives both figures.
+     - Not built yet; the datasheet is on the pending list.
+
+4. Changes to the architecture
 ------------------------------
 
-The fixes above changed the architecture in three places. Each change was
-checked by the runs named in its row, not by a separate review.
+The fixes above changed the architecture in the places below. Each change
+was checked by the runs named in its row, not by a separate review.
 
 .. list-table:: Architecture changes
    :header-rows: 1
@@ -209,8 +302,21 @@ checked by the runs named in its row, not by a separate review.
    * - POR reference at 0.6 of VREF
      - An assert point below 1.20 V cannot be had against VREF itself
        (second review, case 2).
+   * - VOUT brown-out detector in the POR, a fourth input of the release
+       gate
+     - It asserts reset on VOUT at 1.12 V (rows 18, 23 and 24). Before the
+       first release it only holds the release back, where the architecture
+       had it armed after release; the dropout flag already holds the
+       release until VOUT is near VREF.
+   * - Light PMOS pair of the doubler at L 0.5 um
+     - It raises the light segment's threshold sum at the fast corners
+       (rows 20 and 25).
+   * - The front end simulates the drawn core with Magic's parallel fingers
+       merged
+     - One device a finger made the heavy bench about five times slower
+       (row 26).
 
-4. Status
+5. Status
 ---------
 
 The table gives the state of each finding's rows in the whole sign-off run
