@@ -8,6 +8,10 @@ light: light-range efficiency at 50 uA
 * light range has a high output resistance, so a start far from the loaded
 * level would not settle within the run; drift_mv shows what is left.
 
+* The load ramps in from 0.2 us. The .ic on VOUT leaves the LDO's gate
+* undefined in the operating point, so a load present at t = 0 pulled VOUT to
+* 0.88 V within 50 ns and the POR's VOUT brown-out detector asserted reset.
+
 .include circuits/gratwin.spice
 .include benches/field.inc
 .include benches/tag.inc
@@ -22,7 +26,7 @@ vin_a   fa LA 0
 vin_b   fb LB 0
 
 xtop LA LB VRECT VOUT VREF RANGE RST_N 0 gratwin
-xtag VOUT RANGE RST_N 0 tag follow=0 heavy={heavy} iload=50u tload=-1u tload_off=1
+xtag VOUT RANGE RST_N 0 tag follow=0 heavy={heavy} iload=50u tload=0.2u tload_off=1
 
 * reverse current, VRECT back into the bridge
 brev rev 0 v = 'max(-i(v.xtop.vrect_meter), 0)'
