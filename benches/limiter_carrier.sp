@@ -14,8 +14,10 @@ limiter_carrier: limiter loop margin at the carrier by tone injection
 * Each is an integer number of cycles in a window of 30 carrier periods, and
 * no tone lies on another's carrier sideband (bins differ modulo 30 and are not
 * mirrors), so each tone's Fourier integral over a Hann window sees only that
-* tone. The crossover is interpolated in log frequency between the two tones
-* around the last fall of the magnitude through 1.
+* tone. Every tone is at least 6 bins from a carrier harmonic, because the
+* harmonics of the ripple still drift a little and leak into nearby bins.
+* The crossover is interpolated in log frequency between the two tones around
+* the last fall of the magnitude through 1.
 
 .include benches/field.inc
 .include benches/tag.inc
@@ -79,12 +81,12 @@ xfield LA LB 0 field amp={amp_onset} ton=0 trise=1u amp2={amp_full} tstep={full_
 xtop LA LB VRECT VOUT VREF RANGE RST_N 0 SENSE gratwin_opened
 xtag VOUT RANGE RST_N 0 tag follow=0 heavy={heavy} iload=0
 
-* tone bins of carrier/30: 7 13 24 40 64 95 141 213 316
-binj SENSE VRECT v = 'tone_amp*(sin(2*pi*7*carrier/30*time) + sin(2*pi*13*carrier/30*time)
-+                  + sin(2*pi*24*carrier/30*time)  + sin(2*pi*40*carrier/30*time)
-+                  + sin(2*pi*64*carrier/30*time)  + sin(2*pi*95*carrier/30*time)
-+                  + sin(2*pi*141*carrier/30*time) + sin(2*pi*213*carrier/30*time)
-+                  + sin(2*pi*316*carrier/30*time))'
+* tone bins of carrier/30: 6 18 39 68 109 163 226 290 353
+binj SENSE VRECT v = 'tone_amp*(sin(2*pi*6*carrier/30*time) + sin(2*pi*18*carrier/30*time)
++                  + sin(2*pi*39*carrier/30*time)  + sin(2*pi*68*carrier/30*time)
++                  + sin(2*pi*109*carrier/30*time) + sin(2*pi*163*carrier/30*time)
++                  + sin(2*pi*226*carrier/30*time) + sin(2*pi*290*carrier/30*time)
++                  + sin(2*pi*353*carrier/30*time))'
 
 * An unpowered limiter makes the sign-off netlist the cell that holds both
 * halves. All its pins are grounded, so it carries no current.
@@ -118,7 +120,7 @@ end
 * ------------------------------------------------------------------------------
 * Loop gain at each tone, both field points
 * ------------------------------------------------------------------------------
-compose bins values 7 13 24 40 64 95 141 213 316
+compose bins values 6 18 39 68 109 163 226 290 353
 let tones = length(bins)
 let loop_mag = vector(tones)*0
 let loop_deg = vector(tones)*0
@@ -161,19 +163,25 @@ while point < 2 & range_ok > 0.5
     let i = i + 1
   end
 
-  * phase unwrapped upwards from the lowest tone
-  let loop_unw[0] = loop_deg[0]
-  let i = 1
-  while i < tones
-    let jump = loop_deg[i] - loop_unw[i-1]
+  * Phase unwrapped downwards from the highest tone, taken as a lag of 0 to
+  * 360 deg. The lowest tones sit where the loop gain is large and the sense
+  * node keeps almost nothing of them, so their phase is no reference.
+  let top = tones - 1
+  let loop_unw[top] = loop_deg[top]
+  if loop_deg[top] > 0
+    let loop_unw[top] = loop_deg[top] - 360
+  end
+  let i = top - 1
+  while i >= 0
+    let jump = loop_deg[i] - loop_unw[i+1]
     while jump > 180
       let jump = jump - 360
     end
     while jump < -180
       let jump = jump + 360
     end
-    let loop_unw[i] = loop_unw[i-1] + jump
-    let i = i + 1
+    let loop_unw[i] = loop_unw[i+1] + jump
+    let i = i - 1
   end
 
   * last fall through unity
@@ -204,8 +212,12 @@ while point < 2 & range_ok > 0.5
       let deg_cross = loop_unw[k] + u*(loop_unw[k+1] - loop_unw[k])
       let phase_margin = 180 + deg_cross
       let f_mhz = f_cross/1e6
-      echo "note: $point_name point, VRECT $&v_mean V, $&clamp_ma mA, crossover $&f_mhz MHz"
-      echo "phase_margin = $&phase_margin"
+      if deg_cross > 0
+        echo "error: $point_name point, phase lead of $&deg_cross deg at the crossover"
+      else
+        echo "note: $point_name point, VRECT $&v_mean V, $&clamp_ma mA, crossover $&f_mhz MHz"
+        echo "phase_margin = $&phase_margin"
+      end
     end
   end
 
