@@ -80,21 +80,6 @@ xshunt_b LB    GATE VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=200 ad=58 as
 
 rw_shunt VRECT shunt 0.2  $ drain strap, estimated
 
-* ------------------------------------------------------------------------------
-* Coil-end overshoot clamp
-* ------------------------------------------------------------------------------
-* A coil end one threshold above VRECT raises cgate, which turns on both
-* clamps. The low end's clamp then conducts in reverse with the full gate
-* drive and holds that end near VSS. The sense devices are standard
-* threshold, because low-threshold ones leaked 1.7 uA at ff and 85 C and cost
-* 2.5 points of light-range efficiency there.
-xsense_a cgate VRECT LA VRECT sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9  $ well on VRECT, a coil-end well would clamp cgate
-xsense_b cgate VRECT LB VRECT sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9
-xrcgate  cgate VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ 20 kohm, releases within about 40 ns
-xclamp_a LA    cgate VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=200 ad=58 as=58.58 pd=458 ps=462.58  $ as the coil-end shunts
-xclamp_b LB    cgate VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=200 ad=58 as=58.58 pd=458 ps=462.58
-cw_cgate cgate VSS 30f  $ gate wiring, estimated
-
 .ends limiter_shunt
 
 .subckt limiter VRECT VREF LA LB VSS
