@@ -74,3 +74,47 @@ first release comes after 15.5 us is an error. A run that never releases
 again is an error too, since its length after the dip equals the row's limit.
 The recovery is then 9.5, 10.6 and 8.4 us at tt, ss_cold and ff_hot (`signoff
 sim signoff/gratwin.toml field_dip --corner tt,ss_cold,ff_hot`, schematic).
+
+## 8 Clamp bench ended inside reset
+
+The clamp bench's runs lasted 4 us, while reset releases at about 5 us
+(ff_hot), 7 us (tt) and 12 us (ss_cold) from field-on at 2.0 V per side. The
+IP holds the light range in reset, so the points at heavy = 1 ran in the light
+range and no row judged the heavy range at 2.0 V per side. The bench now runs
+14.5 us at heavy = 1, still from field-on. Reset must be released and SEL high
+from 13 us onwards, and the settled mean is taken from 14 to 14.5 us. A run
+that leaves the range it is meant to be in prints an error and no figure. At
+heavy = 0 the runs keep their 4 us. In `signoff sim signoff/gratwin.toml clamp
+--corner tt,ss_cold,ff_hot` (schematic) the heavy range was reached at 6.75 us
+(tt), 12.03 us (ss_cold) and 5.13 us (ff_hot). The peak from field-on rises
+at tt and ff_hot (1.767 V against 1.743 V at tt), because the change of range
+while clamping disturbs VRECT. At ss_cold the peak from the first clamp stays
+the larger.
+
+## 9 Tones near carrier harmonics
+
+The first tone set of the limiter_carrier bench put its tones as close as
+3 bins (of carrier/30) to a carrier harmonic. At ss_cold in the heavy range at
+2.0 V per side, the margin came out at 54.8 deg with 2 mV tones and at
+48.5 deg with 1 mV tones (`signoff sim signoff/gratwin.toml limiter_carrier
+--corner ss_cold`, schematic, and a work-folder copy of the deck with 1 mV).
+A result that moves as the tone shrinks points to a disturbance that does not
+scale with the tone. The harmonics of the VRECT ripple still drift slowly in
+the window and leak into nearby bins. With seven tones, each at least 6 bins
+from a carrier harmonic, the same two runs gave 62.6 and 60.7 deg, and the
+tones around the crossover agreed within 5% in magnitude. The bench now has
+nine such tones, from 2.7 to 160 MHz, so that the crossover near clamp onset
+(4 MHz at ff_hot) and the one at 2.0 V per side (near 100 MHz) both fall
+between two of them. It keeps 2 mV tones.
+
+## 10 Phase unwrapped from a tone the loop swamps
+
+The limiter_carrier testbench first unwrapped the loop phase upwards from
+its lowest tone. At tt in the heavy range at 2.0 V per side the loop gain
+there is about 30, the sense node keeps almost nothing of the tone, and that
+tone's phase came out at 153 deg. The unwrap carried the error up the table,
+and the run printed a phase margin of 420 deg (`signoff sim
+signoff/gratwin.toml limiter_carrier --corner tt`, schematic). The phase is
+now unwrapped downwards from the highest tone, taken as a lag of 0 to 360 deg,
+and a phase lead at the crossover is an error. The same run then gave
+59.97 deg.
