@@ -53,4 +53,4 @@ The variant's figures on the other testbenches are given below.
 
 ## 5 Limits found
 
-In the clamped state the high coil end is held one sense threshold above VRECT (0.58 to 0.69 V at ss_cold, with the low end at -0.1 V), which is the clamp's own onset. The clamp also acts during the cold start, when VRECT is still low, and diverts coil current that would charge the storage capacitor. At ss_cold VRECT reached 0.54 V at 1 us against 1.6 V before, and the largest excursion above VRECT moved to this slower charge (1.0 V at 1.6 us). The extra 400 um device on the latched-high coil end leaks 1.7 uA at ff_hot. The light-range loss at ff_hot was not split between the clamps' extra capacitance on the coil ends and clamp conduction at 0.85 V per side.
+In the clamped state the high coil end is held one sense threshold above VRECT (0.58 to 0.69 V at ss_cold, with the low end at -0.1 V), which is the clamp's own onset. The clamp also acts during the cold start, when VRECT is still low, and diverts coil current that would charge the storage capacitor. At ss_cold VRECT reached 0.54 V at 1 us against 1.6 V before, and the largest excursion above VRECT moved to this slower charge (1.0 V at 1.6 us). The variant draws 1.7 uA more at ff_hot in the leakage testbench. With standard-threshold sense devices and the same clamps the increase was 0.15 uA ("Coil-end stress, attempt 3", section 4), so most of it is the low-threshold sense devices. The light-range loss at ff_hot was not split between the clamps' extra capacitance on the coil ends and clamp conduction at 0.85 V per side.
