@@ -8,9 +8,10 @@ limiter_carrier: limiter loop margin at the carrier by tone injection
 * amplifier and fast device) is fed from VRECT through the injection source.
 * Keep it equal to the top cell in every other line.
 *
-* The source sits where the impedance towards VRECT (the 1 nF, a few ohm at
-* the tones) is far below the impedance into the sense half (hundreds of ohm),
-* so -V(VRECT)/V(SENSE) at a tone is the loop gain. Nine tones run together.
+* The source sits where the impedance towards VRECT (the 1 nF, 59 ohm at the
+* lowest tone and 1 ohm at the highest) is well below the impedance into the
+* sense half (a few hundred ohm, estimated), so -V(VRECT)/V(SENSE) at a tone
+* is the loop gain. Nine tones run together.
 * Each is an integer number of cycles in a window of 30 carrier periods, and
 * no tone lies on another's carrier sideband (bins differ modulo 30 and are not
 * mirrors), so each tone's Fourier integral over a Hann window sees only that

@@ -72,7 +72,7 @@ Three runs of other benches were made with plain ngspice and this cell at tt. Th
 
 The limiter_loop testbench opens the loop at the shunt gate with VRECT fed through 20 ohm, so it does not see the tuned source, the bridge or the carrier. The limiter_carrier testbench measures the loop where it works, in the whole front end behind the field network, by tone injection. Its figure is held by the project's row limiter_carrier_margin (at least 45 deg, every corner, both ranges).
 
-The testbench places the top cell's blocks itself, equal to the top cell except that the limiter is split into its two halves and the supply pin of limiter_sense (divider, amplifier and fast device) is fed from VRECT through a series voltage source. Towards VRECT the source sees the 1 nF storage capacitor, 59 ohm at 2.7 MHz and 1 ohm at 160 MHz. Towards the sense half it sees the fast device's source, estimated at a few hundred ohm, in parallel with the divider's capacitors. With that ratio the loop gain at a tone is -V(VRECT)/V(SENSE), as in Middlebrook's voltage injection. The main shunt and the coil-end shunts stay on VRECT and the coil ends, so everything that the shunt current does through the bridge and the source is inside the loop.
+The testbench places the top cell's blocks itself, equal to the top cell except that the limiter is split into its two halves and the supply pin of limiter_sense (divider, amplifier and fast device) is fed from VRECT through a series voltage source. Towards VRECT the source sees the 1 nF storage capacitor, 59 ohm at 2.7 MHz and 1 ohm at 160 MHz. Towards the sense half it sees the fast device's source, estimated at a few hundred ohm, in parallel with the divider's capacitors. With that ratio the loop gain at a tone is -V(VRECT)/V(SENSE), as in Middlebrook's voltage injection. Near 100 MHz, where the loop crosses over at 2.0 V per side, the ratio is about 1%. At the lowest tones it may be as poor as 0.2, so the crossovers near 4 to 9 MHz (1.3 V per side, light range) are the least exact, though their margins are far above the limit. The main shunt and the coil-end shunts stay on VRECT and the coil ends, so everything that the shunt current does through the bridge and the source is inside the loop.
 
 Nine tones of 2 mV run at once, each an integer multiple of carrier/30 (452 kHz), so each completes whole cycles in a window of 30 carrier periods (2.212 us). Their frequencies are given in the following table.
 
