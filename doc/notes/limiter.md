@@ -166,4 +166,4 @@ The first two come before the fast path is armed, and the third is the clamped s
 
 ## 7 Not done
 
-The three new testbenches (clamp at heavy = 1, field_step, limiter_carrier) were each run at the three corners on the committed cell, but no whole sign-off run has been made of this state. The whole run of section 6 was made with the coil-end overshoot clamp in place. The new testbenches have no mismatch run, and the crossing corners (sf, fs, and ss and ff at the other temperature) have not been run on them. The step from an idle limiter was run only in the light range and from an unsettled start (section 4), and no row covers it. No mismatch run has been made of the set point.
+The whole sign-off run `signoff run signoff/gratwin.toml -j 2` (schematic) was made again on the committed cell with the three new testbenches, and ended SIGNOFF OPEN. Every failed item there is on the pending list (rect_voltage, model_agreement, brownout and the three coil-end rows), and its figures for the new rows equal those of sections 2 to 4. The run took 38 minutes at two simulations at a time on a shared machine. The new testbenches have no mismatch run, and the crossing corners (sf, fs, and ss and ff at the other temperature) have not been run on them. The step from an idle limiter was run only in the light range and from an unsettled start (section 4), and no row covers it. No mismatch run has been made of the set point.
