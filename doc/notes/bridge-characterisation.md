@@ -11,7 +11,7 @@ The segment sizes below were chosen from the runs of sections 3 to 5.
 | Light | 2 | 16 | about 700 ohm (NMOS), 700 ohm (PMOS) |
 | Heavy | 100 | 680 | about 14 ohm (NMOS), 16 ohm (PMOS) |
 
-In the sweeps a segment is given as a scale of the first cut, whose light segment was 5 um and 40 um and whose heavy segment was 140 um and 960 um. The chosen sizes are light 0.4 and heavy 0.7.
+In the sweeps a segment is given as a scale of the first cut, whose light segment was 5 um and 40 um and whose heavy segment was 140 um and 960 um. The chosen sizes are light 0.4 and heavy 0.7. The sweeps below were run on that cut; the light PMOS pair was later made 48 um at L 0.5 um for margin at the fast corners, as the light-range note describes.
 
 ## 2 Runs
 

@@ -9,7 +9,7 @@ Each failure below was seen in a schematic run and is kept with its cause and th
 | range_shift | With VRECT at 1.95 V and VOUT pulled down to 0.55 V while RANGE and RST_N followed VOUT, SEL stayed high (heavy range) at tt, ss_cold and ff_hot. | The level shifter is a latch whose set stack holds its state once set. Nothing in the VRECT domain pulled it back when the VOUT-domain inputs sagged together. | A long pfet_01v8_hvt from VRECT, gated by RST_N, now pulls the latch to the light state. It acts on any RST_N well below VRECT, including VOUT at zero, and leaks only in the subthreshold region while RST_N is released. |
 | Characterisation and rectifier testbenches | Every measure of VRECT returned zero and the figures were voided. | In an ngspice control section, `let vrect = ...` replaces the node vector of the same name (node names are not case sensitive), so later measures read a constant. | Measure results take names that no node uses (vrect_mean), and only the printed figure is called vrect. |
 | Bridge characterisation, light range | Runs started at an estimated VRECT still drifted by 50 to 90 mV over the last 20 periods. | The light range has an output resistance of a few kohm, so VRECT settles with a time constant of microseconds on 1 nF, and each run also starts with a dip while the coil network rings up. | The sweep script restarts a drifting run from the final value extrapolated from three consecutive 20-period means, and repeats until the drift is below 3 mV. |
-| Doubler, light range | The first-cut light segment (5 um NMOS, 40 um PMOS) gave 54% at 80 uA at tt and 43% at 50 uA, against the specification's 55%. | A strong light segment holds the latch up to a high loop current, so charge returns from VRECT each period (10 pC against 6 pC delivered). | The light segment was cut to 0.4 of the first cut (2 um, 16 um) from the bridge characterisation. The light testbench gives 57.8% at ff_hot (whole sign-off run, `signoff run signoff/gratwin.toml`, schematic). |
+| Doubler, light range | The first-cut light segment (5 um NMOS, 40 um PMOS) gave 54% at 80 uA at tt and 43% at 50 uA, against the specification's 55%. | A strong light segment holds the latch up to a high loop current, so charge returns from VRECT each period (10 pC against 6 pC delivered). | The light segment was cut to 0.4 of the first cut (2 um, 16 um) from the bridge characterisation. The light testbench gives 57.8% at ff_hot (whole sign-off run, `signoff run signoff/gratwin.toml`, schematic). The light PMOS pair later went to 48 um at L 0.5 um (light-range note). |
 | Heavy and light testbenches | The operating point failed (gmin and source stepping), the run started from a fallback state with reset asserted, and the heavy range ran light with VRECT at 0.83 V. | The tag model's arm integrator is a current source into a capacitor with no DC path. | The tag fragment's integrator now has smooth edges and a defined DC value (it rests at its upper stop when released), so the operating point converges with reset released and no .ic on the tag is needed. A run whose RST_N falls below 0.6 V inside the window prints no figure. The heavy testbench gives 84.3% at tt after the change, as before it (`signoff sim signoff/gratwin.toml heavy --corner tt`, schematic). |
 | Heavy and light testbenches | ngspice stopped with "ambiguous output redirect". | In a control section, `let x = a > 0` reads the > as a redirection. | Comparisons are made only inside if statements. |
 

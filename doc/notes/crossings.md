@@ -1,0 +1,37 @@
+# Crossed corners
+
+## 1 Runs
+
+Before the corners were counted as closed, the shortest bench of each block was run once, outside CI, at the crossings that the specification's ranges allow. scripts/crossings.toml includes signoff/gratwin.toml and adds the corners of the table below, so a project bench runs at a crossing with `signoff sim scripts/crossings.toml BENCH --corner NAME`. Every figure here comes from the schematic of the blocks named, and the cell state of each run is given with it, because the blocks changed while the runs were made.
+
+The crossing corners are these.
+
+| Name | Process | Temperature (C) | R and C |
+|---|---|---|---|
+| ss_hot | ss | 85 | high |
+| ff_cold | ff | -40 | low |
+| sf_cold, sf_hot | sf | -40, 85 | typical |
+| fs_cold, fs_hot | fs | -40, 85 | typical |
+| ss_lowrc | ss | -40 | low |
+| ff_highrc | ff | 85 | high |
+
+## 2 Results
+
+The table gives each block's bench, the cell state that it ran on, and what it showed. A block that missed a row at a crossing is named in the last column and listed in signoff/pending where it was not mended.
+
+| Block | Bench | Cell state | Result at the crossings |
+|---|---|---|---|
+| doubler, light range | light | light PMOS at L 0.5 um, floorplan estimate (schematic) | 62.0 to 76.8 %, every crossing above 57 % but fs_cold, where the bench's start failed (light-range note) |
+| doubler, heavy range | heavy | drawn core, merged netlist, before the bench's load ramp moved | no figure at ss_hot, sf_cold, fs_cold and ss_lowrc: reset asserted in the window, the start fault that the heavy bench has since mended; not rerun |
+| limiter | limiter_leak | first cut | 0.37 to 0.46 uA against 1 uA, met everywhere |
+| LDO and bias | ldo_dc (30 samples) | first cut | met everywhere but sf_cold: ldo_dropout 1.084 V against 1.10 V, bias_current 1.51 uA against 1.3 uA |
+| LDO | ldo_loop and regulation | 12 uA tail, 11 kohm gate resistor (LDO note, section 5) | margin 42.9 deg at ff_cold and 37.9 deg at sf_cold against 45 deg; every step and reset figure met at ss_hot and ff_cold |
+| POR | por (no samples) | with the VOUT brown-out detector | release 1.306 to 1.323 V, hysteresis 138 to 141 mV, met everywhere |
+| front end | quiescent | first cut | 15.4 to 29.2 uA against 50 uA, met everywhere |
+| front end | field_loss | with the VOUT brown-out detector | 1.068 V at ss_hot and 1.081 V at ff_cold, missed as at the corners |
+
+The runs were `signoff sim scripts/crossings.toml BENCH --corner PAIR` for the pairs (ss_hot, ff_cold), (sf_cold, sf_hot), (fs_cold, fs_hot) and (ss_lowrc, ff_highrc), with `--samples 0` for por and heavy. The LDO rows come from the runs named in the LDO note, and the field_loss crossing from `signoff sim signoff/gratwin.toml field_loss --corner ss_cold --at temp=85` and `--corner ff_hot --at temp=-40`.
+
+## 3 Not run
+
+The limiter's loop benches (limiter_loop, limiter_carrier, field_step), the clamp bench, slow_ramp and startup were not run at the crossings. The LDO and bias misses at sf_cold and the LDO's margin at ff_cold stay open and are listed. The heavy bench was not rerun at the crossings after its start was mended.
