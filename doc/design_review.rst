@@ -319,54 +319,13 @@ was checked by the runs named in its row, not by a separate review.
 5. Status
 ---------
 
-The table gives the state of each finding's rows in the whole sign-off run
-named in the README's results, all on the schematic.
-
-.. list-table:: Status of the findings
-   :header-rows: 1
-   :widths: 20 80
-
-   * - Finding
-     - State
-   * - 1
-     - heavy_efficiency met, worst 82.3 % (ff_hot). rect_voltage missed, worst 1.216 V (ff_hot), listed as pending with three attempts.
-   * - 2
-     - light_efficiency met, worst 57.8 % (ff_hot).
-   * - 3
-     - clamp met, worst 1.784 V (ss_cold). limiter_stability met, worst 50.1 deg (ss_cold).
-   * - 4
-     - step_low met, worst 1.111 V (ss_cold). step_high met, worst 1.258 V (ff_hot). Output impedance at 1 MHz is 26 ohm at 1 mA but above the 60 ohm budget at light load, where no row applies.
-   * - 5
-     - por_release and por_hysteresis met at every corner under 30 samples. regulation met at 0.85 V per side.
-   * - 6
-     - brownout met at tt (1.121 V) and ff_hot (1.119 V), missed at ss_cold (1.075 V), listed as pending.
-   * - 7
-     - coil_stress, coil_over_rect and coil_under_vss missed (worst 2.853 V, 1.100 V and 0.703 V at ss_cold), listed as pending with one recorded attempt.
-   * - 8
-     - clamp_step met, worst 1.782 V (ss_cold).
-   * - 9
-     - vref_late_clamp met, worst 1.752 V. vref_late_release met, VREF at release 1.199 V.
-   * - 10
-     - por_release met (1.295 to 1.329 V), por_hysteresis met (135 to 146 mV), startup met, worst 14.9 us (ss_cold).
-   * - 11
-     - The whole run took 373 s on 8 cores.
-   * - 12
-     - function_typical met, 19.6 mV at tt. function met, worst 19.6 mV.
-   * - 13
-     - Ripple figures are taken from the bridge characterisation runs.
-   * - 14
-     - The doubler's devices and straps are sized for 100 mA peak.
-   * - 15
-     - 1.12 nF nominal.
-   * - 16
-     - Every bench drives RANGE through the tag fragment.
-   * - 17
-     - reset_held met, worst 1.111 V (ss_cold).
-   * - Case 1
-     - reset_held met. ldo_dropout met, worst 1.107 V (ss_cold).
-   * - Case 2
-     - por_release and por_hysteresis met.
-   * - Case 3
-     - Open, listed as pending.
-   * - Case 4
-     - startup_range_high met, worst 14.9 us. dip_recovery met, worst 10.6 us (ss_cold), from the field-dip bench run named in the README.
+The state of every row is the results table of the README, from the whole
+sign-off run named there (the doubler's rows on its extracted core). In brief,
+for rows 18 to 27: field_loss is missed at 1.064 V (ff_hot) after three
+recorded attempts; brownout, reset_held at every amplitude and range, clamp
+at heavy = 1, clamp_step_running and limiter_carrier_margin are met;
+light_efficiency is met with its worst at ff_hot; rect_voltage is printed
+unmet under out_of_reach; the model (rows 22) and the datasheet (row 27) are
+not built yet; the whole CI run took 1103 s. Rows 1 to 17 and the cases of
+section 2 keep the state given in the README's table; case 3 of section 2 is
+now covered by limiter_carrier_margin and clamp_step_running.
