@@ -325,7 +325,7 @@ for rows 18 to 27: field_loss is missed at 1.064 V (ff_hot) after three
 recorded attempts; brownout, reset_held at every amplitude and range, clamp
 at heavy = 1, clamp_step_running and limiter_carrier_margin are met;
 light_efficiency is met with its worst at ff_hot; rect_voltage is printed
-unmet under out_of_reach; the model (rows 22) and the datasheet (row 27) are
+unmet under out_of_reach; the model (row 22) and the datasheet (row 27) are
 not built yet; the whole CI run took 1103 s. Rows 1 to 17 and the cases of
 section 2 keep the state given in the README's table; case 3 of section 2 is
 now covered by limiter_carrier_margin and clamp_step_running.
