@@ -57,9 +57,43 @@ meas tran pin         avg pin_inst                 from=$&t_start to=$&t_end
 meas tran qrev        integ v(rev)                 from=$&t_start to=$&t_end
 meas tran rst_min     min v(RST_N)                 from=$&t_start to=$&t_end
 
+* Carrier and third-harmonic power, from the Fourier coefficients of the
+* terminal voltage and current over the same window. Part of the input
+* returns to the source as harmonics, so the carrier alone delivers more than
+* the total real power.
+let omega = 2*pi/period
+let v_diff = v(LA) - v(LB)
+let c1_v = v_diff*cos(omega*time)
+let s1_v = v_diff*sin(omega*time)
+let c1_i = i(vin_a)*cos(omega*time)
+let s1_i = i(vin_a)*sin(omega*time)
+let c3_v = v_diff*cos(3*omega*time)
+let s3_v = v_diff*sin(3*omega*time)
+let c3_i = i(vin_a)*cos(3*omega*time)
+let s3_i = i(vin_a)*sin(3*omega*time)
+let a1_v = 0
+let b1_v = 0
+let a1_i = 0
+let b1_i = 0
+let a3_v = 0
+let b3_v = 0
+let a3_i = 0
+let b3_i = 0
+meas tran a1_v integ c1_v from=$&t_start to=$&t_end
+meas tran b1_v integ s1_v from=$&t_start to=$&t_end
+meas tran a1_i integ c1_i from=$&t_start to=$&t_end
+meas tran b1_i integ s1_i from=$&t_start to=$&t_end
+meas tran a3_v integ c3_v from=$&t_start to=$&t_end
+meas tran b3_v integ s3_v from=$&t_start to=$&t_end
+meas tran a3_i integ c3_i from=$&t_start to=$&t_end
+meas tran b3_i integ s3_i from=$&t_start to=$&t_end
+let window = t_end - t_start
+let p_carrier = 0.5*(2/window)^2*(a1_v*a1_i + b1_v*b1_i)
+let p_third   = 0.5*(2/window)^2*(a3_v*a3_i + b3_v*b3_i)
+
 * A reset inside the window would force the light range, so it voids the run.
 let measured = 0
-if vrect_mean > 0 & vrect_early > 0 & irect_mean > 0 & pin > 0 & qrev >= 0
+if vrect_mean > 0 & vrect_early > 0 & irect_mean > 0 & pin > 0 & qrev >= 0 & p_carrier > 0
   let measured = 1
 end
 if measured & rst_min < 0.6
@@ -73,6 +107,12 @@ if measured
   let drift_mv          = 1e3*(vrect_mean - vrect_early)
   let irect_ma          = 1e3*irect_mean
   echo "efficiency_pct = $&efficiency_pct"
+  let efficiency_carrier_pct = 100*vrect_mean*irect_mean/p_carrier
+  let carrier_power_uw       = 1e6*p_carrier
+  let third_power_uw         = 1e6*p_third
+  echo "efficiency_carrier_pct = $&efficiency_carrier_pct"
+  echo "carrier_power_uw = $&carrier_power_uw"
+  echo "third_power_uw = $&third_power_uw"
   echo "vrect = $&vrect_mean"
   echo "reverse_charge_pc = $&reverse_charge_pc"
   echo "drift_mv = $&drift_mv"
