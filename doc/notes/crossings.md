@@ -22,7 +22,9 @@ The table gives each block's bench, the cell state that it ran on, and what it s
 | Block | Bench | Cell state | Result at the crossings |
 |---|---|---|---|
 | doubler, light range | light | light PMOS at L 0.5 um, floorplan estimate (schematic) | 62.0 to 76.8 %, every crossing above 57 % but fs_cold, where the bench's start failed (light-range note) |
-| doubler, heavy range | heavy | drawn core, merged netlist, before the bench's load ramp moved | no figure at ss_hot, sf_cold, fs_cold and ss_lowrc: reset asserted in the window, the start fault that the heavy bench has since mended; not rerun |
+| doubler, heavy range | heavy | drawn core, merged netlist, load ramp from 0.2 us | 81.68 % at ss_hot, 88.59 % at sf_cold, 88.60 % at ss_lowrc; no figure at fs_cold, where the settled start's load ramp pulls VOUT to 1.068 V at 0.5 us and the brown-out detector asserts reset |
+| doubler, light range | light | drawn core, merged netlist, load ramp from 0.2 us | 74.52 % at fs_cold |
+| LDO | regulation (0.85 V, heavy) | 12 uA tail, 11 kohm gate resistor | step_low 1.1115 V at fs_cold, met against 1.10 V but under the 1.13 V design target of the load ramp, with RST_N held high |
 | limiter | limiter_leak | first cut | 0.37 to 0.46 uA against 1 uA, met everywhere |
 | LDO and bias | ldo_dc (30 samples) | first cut | met everywhere but sf_cold: ldo_dropout 1.084 V against 1.10 V, bias_current 1.51 uA against 1.3 uA |
 | LDO | ldo_loop and regulation | 12 uA tail, 11 kohm gate resistor (LDO note, section 5) | margin 42.9 deg at ff_cold and 37.9 deg at sf_cold against 45 deg; every step and reset figure met at ss_hot and ff_cold |
@@ -34,4 +36,4 @@ The runs were `signoff sim scripts/crossings.toml BENCH --corner PAIR` for the p
 
 ## 3 Not run
 
-The limiter's loop benches (limiter_loop, limiter_carrier, field_step), the clamp bench, slow_ramp and startup were not run at the crossings. The LDO and bias misses at sf_cold and the LDO's margin at ff_cold stay open and are listed. The heavy bench was not rerun at the crossings after its start was mended.
+The limiter's loop benches (limiter_loop, limiter_carrier, field_step), the clamp bench, slow_ramp and startup were not run at the crossings. The LDO and bias misses at sf_cold and the LDO's margin at ff_cold stay open and are listed. The heavy bench was rerun at ss_hot, sf_cold, fs_cold and ss_lowrc and the light bench at fs_cold after their start was mended (`signoff sim scripts/crossings.toml heavy --corner NAME`, one corner a run, extracted core). The fs_cold heavy start and the LDO's load-ramp low point at fs_cold stay open and are listed.
