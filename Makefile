@@ -69,11 +69,14 @@ bench: $(STAMP)
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
-# The whole run of each configuration, then the list of what is not met or not
-# built yet. A failure of any run fails the target.
+# The script tests, the whole run of each configuration, then the list of what
+# is not met or not built yet. A failure of the tests or of any run fails the
+# target, but every run still goes ahead. The pytest cache is left off to keep
+# the tree clean.
 
 test: $(STAMP) layout merged
 	status=0; \
+	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "Pending (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status

@@ -9,12 +9,14 @@ tabulates VRECT, ripple, efficiency and reverse charge per carrier period.
 
 Every figure is measured by ngspice inside the deck; this script only writes
 the variants and decks, runs them two at a time and collects the printed
-figures.
+figures. A point whose log lacks a figure, or that has not settled after its
+restarts, is given an error and no figures, and the sweep then exits with 1.
 """
 
 import argparse
 import csv
 import itertools
+import math
 import os
 import re
 import subprocess
@@ -40,6 +42,12 @@ CORNERS = {
 # doubler now uses light 0.4 and heavy 0.7 of them.
 BASE = {"light_n": 5.0, "light_p": 40.0, "heavy_n": 140.0, "heavy_p": 960.0}
 
+PMOS = {"hvt": "sky130_fd_pr__pfet_01v8_hvt", "svt": "sky130_fd_pr__pfet_01v8"}
+MODES = {"heavy": 1, "light": 0}
+
+FIGURES = ("vrect", "drift", "drift_before", "ripple", "pin_uw", "efficiency_pct",
+           "reverse_charge_pc")
+
 DEVICES = {
     "xnla": "light_n", "xnlb": "light_n",
     "xpla": "light_p", "xplb": "light_p",
@@ -54,6 +62,8 @@ DEVICES = {
 
 def geometry(width):
     """Fingers and junction sizes for a total width, 5 um fingers."""
+    if not (math.isfinite(width) and width > 0):
+        raise ValueError(f"width {width} is not a positive size")
     fingers = max(1, round(width / FINGER))
     finger = width / fingers
     drains = (fingers + 1) // 2
@@ -70,26 +80,43 @@ def geometry(width):
 
 def resize(line, width, model=None):
     """Rewrite one instance line with a new width and, optionally, model."""
-    length = float(re.search(r"\bl=(\S+)", line).group(1))
+    match = re.search(r"\bl=(\S+)", line)
+    if not match:
+        raise ValueError(f"no length in: {line.strip()}")
+    length = float(match.group(1))
     width *= length / 0.15
     sizes = geometry(width)
+
+    # Every size must be replaced exactly once, so that no stale area or
+    # perimeter survives in the variant.
     for key, value in sizes.items():
         text = str(value) if key == "nf" else f"{value:.4g}"
-        line = re.sub(rf"\b{key}=\S+", f"{key}={text}", line)
+        line, count = re.subn(rf"\b{key}=\S+", f"{key}={text}", line)
+        if count != 1:
+            raise ValueError(f"{count} values of {key} in: {line.strip()}")
+
     if model:
-        line = re.sub(r"sky130_fd_pr__pfet_01v8(_hvt)?\b", model, line)
+        line, count = re.subn(r"sky130_fd_pr__pfet_01v8(_hvt)?\b", model, line)
+        if count != 1:
+            raise ValueError(f"no standard or hvt PMOS to replace in: {line.strip()}")
     return line
 
 
 def variant(source, sizes, pmos):
     """Doubler text with the segment sizes and PMOS model of one point."""
     lines = []
+    found = []
     for line in source.splitlines():
         name = line.split()[0] if line.strip() else ""
         if name in DEVICES:
             model = pmos if DEVICES[name].endswith("_p") else None
             line = resize(line, sizes[DEVICES[name]], model)
+            found.append(name)
         lines.append(line)
+    if sorted(found) != sorted(DEVICES):
+        missing = sorted(set(DEVICES) - set(found))
+        repeated = sorted({name for name in found if found.count(name) > 1})
+        raise ValueError(f"segment devices missing {missing} or repeated {repeated}")
     return "\n".join(lines) + "\n"
 
 
@@ -174,6 +201,27 @@ end
 """
 
 
+def read_figures(text):
+    """Figures that the deck printed, each exactly once and finite."""
+    failed = re.search(r"^error:.*$", text, re.M)
+    if failed:
+        raise ValueError(failed.group(0))
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M):
+        if name in figures:
+            raise ValueError(f"{name} printed twice")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise ValueError(f"unparsable value of {name}: {value}") from None
+        if not math.isfinite(figures[name]):
+            raise ValueError(f"{name} is {value}")
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise ValueError(f"no {', '.join(missing)} in the log")
+    return figures
+
+
 def run_point(point, source, tstop, retries):
     """Simulate one point, restarting settled from its last VRECT if it drifts."""
     tag = "_".join(str(point[key]) for key in ("corner", "pmos", "heavy", "light", "mode", "load"))
@@ -186,10 +234,11 @@ def run_point(point, source, tstop, retries):
         "heavy_n": BASE["heavy_n"] * point["heavy"],
         "heavy_p": BASE["heavy_p"] * point["heavy"],
     }
-    pmos = "sky130_fd_pr__pfet_01v8_hvt" if point["pmos"] == "hvt" else "sky130_fd_pr__pfet_01v8"
+    pmos = PMOS[point["pmos"]]
+    heavy = MODES[point["mode"]]
+    process, temp = CORNERS[point["corner"]]
     doubler = folder / f"doubler_{tag}.spice"
     doubler.write_text(variant(source, sizes, pmos))
-    process, temp = CORNERS[point["corner"]]
     start = point["start"]
     figures = {}
     for attempt in range(retries + 1):
@@ -197,15 +246,15 @@ def run_point(point, source, tstop, retries):
         deck.write_text(DECK.format(
             label=tag, library=LIBRARY, process=process, temp=temp, doubler=doubler,
             root=ROOT, amp=point["amp"], load=point["load"],
-            heavy=1 if point["mode"] == "heavy" else 0, start=f"{start:.4f}",
+            heavy=heavy, start=f"{start:.4f}",
             tstop=tstop, carrier=CARRIER))
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                 capture_output=True, text=True)
         (folder / f"{tag}.log").write_text(result.stdout + result.stderr)
-        figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-        if "vrect" not in figures:
-            return dict(point, error="no figures")
-        figures = {key: float(value) for key, value in figures.items()}
+        try:
+            figures = read_figures(result.stdout)
+        except ValueError as failure:
+            return dict(point, error=str(failure), attempts=attempt + 1)
         if abs(figures["drift"]) < 0.003:
             break
         # Restart from the extrapolated end point. Three equally spaced window
@@ -215,6 +264,9 @@ def run_point(point, source, tstop, retries):
             start = figures["vrect"] + late * late / (early - late)
         else:
             start = figures["vrect"] + 4 * late
+    else:
+        return dict(point, error=f"not settled, drift {figures['drift']:.4g} V",
+                    attempts=attempt + 1)
     return dict(point, **figures, attempts=attempt + 1)
 
 
@@ -224,6 +276,14 @@ def run_point(point, source, tstop, retries):
 
 def plan(name, corners, pmos_list, heavy_list, light_list):
     """Points of the heavy plan (1 mA, heavy range) or the light plan."""
+    if name not in ("heavy", "light", "all"):
+        raise ValueError(f"unknown plan {name}")
+    for corner in corners or ():
+        if corner not in CORNERS:
+            raise ValueError(f"unknown corner {corner}")
+    for pmos in pmos_list or ():
+        if pmos not in PMOS:
+            raise ValueError(f"unknown PMOS {pmos}")
     points = []
     if name in ("heavy", "all"):
         for corner, pmos, heavy, light in itertools.product(
@@ -265,6 +325,8 @@ def main():
                      load=1e-3, amp=0.85, start=1.22)
         for item in args.plan.split(","):
             key, value = item.split("=")
+            if key not in point:
+                parser.error(f"unknown key {key}")
             point[key] = value if key in ("corner", "pmos", "mode") else float(value)
         points = [point]
     else:

@@ -133,9 +133,11 @@ The main job, the whole front end at the typical corner (the frontend bench):
     make frontend
 
 The tests: the layout built from its script, the extraction and its finger
-merge (with the merge's own tests), the whole sign-off run of each
-configuration, and then the list of what is not met or not built yet
-(signoff/pending):
+merge (with the merge's own tests), the pytest tests of the scripts in tests/,
+then `signoff run` on each configuration, and then the list of what is not met
+or not built yet (signoff/pending). A failed pytest test fails the target, but
+the sign-off runs still go ahead. Only a run whose last line is SIGNOFF PASS is
+signed off.
 
     make test
 
