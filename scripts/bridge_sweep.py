@@ -260,7 +260,7 @@ def run_point(point, source, tstop, retries):
         # Restart from the extrapolated end point. Three equally spaced window
         # means of an exponential settling give its final value (Aitken).
         late, early = figures["drift"], figures["drift_before"]
-        if early != late and 0 < late / early < 0.95:
+        if early != 0 and early != late and 0 < late / early < 0.95:
             start = figures["vrect"] + late * late / (early - late)
         else:
             start = figures["vrect"] + 4 * late

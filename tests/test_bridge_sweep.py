@@ -342,6 +342,7 @@ def test_light_point_at_the_fast_corner(ngspice):
     (1.30, 0.01, 0.01, 1.34),
     (1.30, 0.01, -0.02, 1.34),
     (1.30, -0.01, -0.01, 1.26),
+    (1.30, 0.01, 0.0, 1.34),
 ])
 def test_drifting_point_restarts_from_the_extrapolated_end(ngspice, vrect, drift,
                                                            drift_before, start):
