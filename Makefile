@@ -12,7 +12,7 @@ GDS     := build/gds/doubler.gds
 MERGED  := build/extracted/doubler_merged.spice
 PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: setup layout merged plot frontend bench test pending lock clean
+.PHONY: setup layout merged model sweeps plot frontend bench test pending lock clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -53,6 +53,22 @@ $(MERGED): $(GDS) scripts/merge_fingers.py tests/test_merge_fingers.py circuits/
 
 merged: $(MERGED)
 
+# ------------------------------------------------------------------------------
+# Averaged model
+# ------------------------------------------------------------------------------
+
+OSDI := build/model/gratwin.osdi
+
+$(OSDI): model/gratwin.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model: $(OSDI)
+
+# Load-against-field sweeps of the model, outside CI
+sweeps: $(STAMP) $(OSDI) layout merged
+	python3 scripts/model_sweep.py
+
 plot: $(GDS)
 	$(PYTHON) layout/plot.py $(GDS) doc/plots/doubler_layout.png
 
@@ -72,7 +88,7 @@ bench: $(STAMP)
 # The whole run of each configuration, then the list of what is not met or not
 # built yet. A failure of any run fails the target.
 
-test: $(STAMP) layout merged
+test: $(STAMP) layout merged model
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "Pending (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \

@@ -1,0 +1,137 @@
+// =============================================================================
+// gratwin.va  Averaged Gratwin front end: doubler, limiter, LDO
+// =============================================================================
+//
+// The doubler follows the equivalent circuit of the cross-coupled converter in
+// "A Cross-Coupled Type AC-DC Converter for Remote Power Feeding to a RFID
+// Tag", section 3.1 (Equivalent Circuit and Power Efficiency), Eq. (17) to
+// (20): an ideal 1:2 ratio from the per-side amplitude to the output, with the
+// series resistance R_SC on the output. An input loss conductance stands for
+// the charge that the latch returns each period.
+//
+// The input is the square-wave equivalent of the coil ends. The testbench
+// feeds each side with pi/4 of the open-circuit amplitude behind 25 ohm, the
+// DC equivalent of the series-tuned source driving a latched bridge, so
+// V(LA, LB) is the square wave's amplitude and the ideal ratio absorbs no
+// pi/4 as a loss.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// smooth one-way and selection functions
+`define SOFTPLUS(x, s) ((x) > 0 ? (x) + (s)*ln(1 + exp(-(x)/(s))) : (s)*ln(1 + exp((x)/(s))))
+`define SIGMOID(x, s)  (0.5*(1 + tanh((x)/(s))))
+
+// =============================================================================
+// Doubler
+// =============================================================================
+// Latched mode: the bridge holds the coil ends at the rails, so
+//   VRECT = V(LA, LB) - rsc*I
+// Released mode: at light load the bridge lets the coil ends go, VRECT follows
+// the peak of the coil voltage, 4/pi of the square-wave amplitude, less a
+// threshold drop:
+//   VRECT = (4/pi)*V(LA, LB) - vpk - rpk*I
+// The bridge runs in the mode that delivers more current at the present
+// VRECT, which is the upper envelope of the two load lines. Each mode is one
+// way and has its own input loss conductance. A mode that the block runs of
+// a range never reach is switched off for that range.
+
+module gratwin_doubler(LA, LB, VRECT, VSS);
+    inout LA, LB, VRECT, VSS;
+    electrical LA, LB, VRECT, VSS;
+
+    parameter real rsc    = 50    from (0:inf);   // R_SC, latched mode (ohm)
+    parameter real gin    = 1e-4  from [0:inf);   // input loss, latched mode (S)
+    parameter real vpk    = 0.25  from (-inf:inf);// threshold drop, released mode (V)
+    parameter real rpk    = 1e3   from (0:inf);   // output resistance, released mode (ohm)
+    parameter real gpk    = 1e-5  from [0:inf);   // input loss, released mode (S)
+    parameter integer latched  = 1 from [0:1];     // latched mode seen in the block runs
+    parameter integer released = 1 from [0:1];     // released mode seen in the block runs
+    parameter real vsmooth = 2e-3 from (0:inf);   // one-way knee (V)
+    parameter real ismooth = 2e-6 from (0:inf);   // mode selection width (A)
+
+    real vin, vrect, kpk, ilatched, ireleased, weight, iout, iin;
+
+    analog begin
+        vin   = V(LA, LB);
+        vrect = V(VRECT, VSS);
+        kpk   = 4/`M_PI;
+
+        // branch currents
+        ilatched  = latched*`SOFTPLUS(vin - vrect, vsmooth)/rsc;
+        ireleased = released*`SOFTPLUS(kpk*vin - vpk - vrect, vsmooth)/rpk;
+
+        // mode selection
+        weight = `SIGMOID(ireleased - ilatched, ismooth);
+        iout = weight*ireleased + (1 - weight)*ilatched;
+
+        // ideal ratios and input loss
+        iin = (1 - weight)*(ilatched + latched*gin*vin)
+            + weight*(kpk*ireleased + released*gpk*vin);
+
+        I(LA, LB)     <+ iin;
+        I(VSS, VRECT) <+ iout;
+    end
+endmodule
+
+// =============================================================================
+// Limiter
+// =============================================================================
+// DC shunt current against VRECT: exponential below the clamp and straight
+// above it, joined by a softplus,
+//   I = gclamp*nclamp*ln(1 + exp((VRECT - vclamp)/nclamp))
+
+module gratwin_limiter(VRECT, VSS);
+    inout VRECT, VSS;
+    electrical VRECT, VSS;
+
+    parameter real gclamp = 0.1   from (0:inf);   // slope above the clamp (S)
+    parameter real vclamp = 1.75  from (0:inf);   // clamp level (V)
+    parameter real nclamp = 0.03  from (0:inf);   // exponential slope below it (V)
+
+    analog begin
+        I(VRECT, VSS) <+ gclamp*`SOFTPLUS(V(VRECT, VSS) - vclamp, nclamp);
+    end
+endmodule
+
+// =============================================================================
+// LDO and quiescent load
+// =============================================================================
+// The pass current is the smaller of the regulating and the dropout branch,
+//   VOUT = min(V(VREF) + voffset - rout*I, VRECT - vdropout - rdropout*I)
+// and the blocks on VRECT (ldo, por, bias, range_shift) draw
+//   Iq = iq + gq*(VRECT - 1.4)
+
+module gratwin_ldo(VRECT, VREF, VOUT, VSS);
+    inout VRECT, VREF, VOUT, VSS;
+    electrical VRECT, VREF, VOUT, VSS;
+
+    parameter real voffset  = 0     from (-inf:inf); // output against VREF at no load (V)
+    parameter real rout     = 10    from (0:inf);    // load regulation (ohm)
+    parameter real vdropout = 0.01  from (-inf:inf); // dropout at zero current (V)
+    parameter real rdropout = 20    from (0:inf);    // dropout slope (ohm)
+    parameter real iq       = 25e-6 from [0:inf);    // quiescent current at 1.4 V (A)
+    parameter real gq       = 1e-5  from (-inf:inf); // its slope against VRECT (S)
+    parameter real ismooth  = 2e-6  from (0:inf);    // branch selection width (A)
+
+    real vrect, vout, iregulate, idropout, ipass;
+
+    analog begin
+        vrect = V(VRECT, VSS);
+        vout  = V(VOUT, VSS);
+
+        // regulating and dropout branches
+        iregulate = (V(VREF, VSS) + voffset - vout)/rout;
+        idropout  = (vrect - vdropout - vout)/rdropout;
+
+        // smooth minimum, then one way
+        if (iregulate < idropout)
+            ipass = iregulate - ismooth*ln(1 + exp((iregulate - idropout)/ismooth));
+        else
+            ipass = idropout - ismooth*ln(1 + exp((idropout - iregulate)/ismooth));
+        ipass = `SOFTPLUS(ipass, ismooth);
+
+        I(VRECT, VOUT) <+ ipass;
+        I(VRECT, VSS)  <+ iq + gq*(vrect - 1.4);
+    end
+endmodule
