@@ -97,14 +97,19 @@ endmodule
 // =============================================================================
 // LDO and quiescent load
 // =============================================================================
-// The pass current is the smaller of the regulating and the dropout branch,
+// The output is the smaller of the regulated and the dropout level at the
+// pass current I,
 //   VOUT = min(V(VREF) + voffset - rout*I, VRECT - vdropout - rdropout*I)
-// and the blocks on VRECT (ldo, por, bias, range_shift) draw
+// joined smoothly, and the blocks on VRECT (ldo, por, bias, range_shift) draw
 //   Iq = iq + gq*(VRECT - 1.4)
+// The pass current is drawn from VRECT and delivered into VOUT through a
+// voltage-defined branch, which converges better than a current-defined
+// minimum near the edge of dropout.
 
 module gratwin_ldo(VRECT, VREF, VOUT, VSS);
     inout VRECT, VREF, VOUT, VSS;
     electrical VRECT, VREF, VOUT, VSS;
+    branch (VOUT, VSS) supply;
 
     parameter real voffset  = 0     from (-inf:inf); // output against VREF at no load (V)
     parameter real rout     = 10    from (0:inf);    // load regulation (ohm)
@@ -112,26 +117,19 @@ module gratwin_ldo(VRECT, VREF, VOUT, VSS);
     parameter real rdropout = 20    from (0:inf);    // dropout slope (ohm)
     parameter real iq       = 25e-6 from [0:inf);    // quiescent current at 1.4 V (A)
     parameter real gq       = 1e-5  from (-inf:inf); // its slope against VRECT (S)
-    parameter real ismooth  = 2e-6  from (0:inf);    // branch selection width (A)
+    parameter real vsmooth  = 1e-3  from (0:inf);    // join of the two levels (V)
 
-    real vrect, vout, iregulate, idropout, ipass;
+    real vrect, ipass, vregulate, vdropped;
 
     analog begin
         vrect = V(VRECT, VSS);
-        vout  = V(VOUT, VSS);
+        ipass = -I(supply);
 
-        // regulating and dropout branches
-        iregulate = (V(VREF, VSS) + voffset - vout)/rout;
-        idropout  = (vrect - vdropout - vout)/rdropout;
+        // regulated and dropout levels, smooth minimum
+        vregulate = V(VREF, VSS) + voffset - rout*ipass;
+        vdropped  = vrect - vdropout - rdropout*ipass;
+        V(supply) <+ vregulate - `SOFTPLUS(vregulate - vdropped, vsmooth);
 
-        // smooth minimum, then one way
-        if (iregulate < idropout)
-            ipass = iregulate - ismooth*ln(1 + exp((iregulate - idropout)/ismooth));
-        else
-            ipass = idropout - ismooth*ln(1 + exp((idropout - iregulate)/ismooth));
-        ipass = `SOFTPLUS(ipass, ismooth);
-
-        I(VRECT, VOUT) <+ ipass;
-        I(VRECT, VSS)  <+ iq + gq*(vrect - 1.4);
+        I(VRECT, VSS) <+ ipass + iq + gq*(vrect - 1.4);
     end
 endmodule

@@ -201,7 +201,9 @@ def limiter_params(voltages, currents, onset_a=1e-6, clamp_a=(10e-3, 30e-3)):
 
     # gclamp*n*ln(1 + exp((vonset - vclamp)/n)) = onset_a, by bisection on n
     def residual(n):
-        return math.log(float(limiter_current(vonset, gclamp, vclamp, n))) - math.log(onset_a)
+        ratio = (vonset - vclamp) / n
+        log_softplus = ratio if ratio < -30 else math.log(math.log1p(math.exp(ratio)))
+        return math.log(gclamp * n) + log_softplus - math.log(onset_a)
 
     low, high = 1e-4, 1.0
     if residual(low) > 0 or residual(high) < 0:
