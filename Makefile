@@ -66,7 +66,7 @@ $(OSDI): model/gratwin.va
 model: $(OSDI)
 
 # Load-against-field sweeps of the model, outside CI
-sweeps: $(STAMP) $(OSDI) layout merged
+sweeps: $(OSDI) layout merged
 	python3 scripts/model_sweep.py
 
 plot: $(GDS)

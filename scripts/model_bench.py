@@ -6,6 +6,7 @@
 import concurrent.futures
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -74,7 +75,6 @@ def deck(title, params, body, includes=()):
 def run_spice(name, text, run_dir):
     path = run_dir / f"{name}.sp"
     path.write_text(text)
-    started = time.process_time()
     result = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir,
                             capture_output=True, text=True)
     (run_dir / f"{name}.log").write_text(result.stdout + result.stderr)
@@ -245,7 +245,9 @@ def main():
     print(f"vrect_transistor = {transistor['vrect']:.6g}")
     print(f"efficiency_model_pct = {efficiency_model:.6g}")
     print(f"efficiency_transistor_pct = {efficiency_transistor:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"wall_s = {time.time() - started:.1f}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"error_points = {abs(efficiency_model - efficiency_transistor):.6g}")
 
 
