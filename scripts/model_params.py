@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 
 import numpy as np
 
@@ -267,7 +268,7 @@ def parse_figures(text, required=()):
     figures = {}
     for line in text.splitlines():
         stripped = line.strip()
-        if stripped.lower().startswith("error"):
+        if re.match(r"error\s*:", stripped, re.IGNORECASE):
             raise FitError(f"the run reported: {stripped}")
         if "=" not in stripped:
             continue

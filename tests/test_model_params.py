@@ -248,8 +248,9 @@ def test_efficiency():
 
 
 def test_parse_figures():
-    text = "Doing analysis at TEMP = 27\nvrect = 1.2324\nirect = 1.03e-3\n"
-    assert mp.parse_figures(text, ("vrect", "irect")) == {"vrect": 1.2324, "irect": 1.03e-3}
+    text = "Doing analysis at TEMP = 27\nvrect = 1.2324\nirect = 1.03e-3\nerror_points = 0.3\n"
+    assert mp.parse_figures(text, ("vrect", "irect")) == {"vrect": 1.2324, "irect": 1.03e-3,
+                                                          "error_points": 0.3}
 
 
 @pytest.mark.parametrize("text", ["irect = 1e-3\n", "vrect = abc\n",
