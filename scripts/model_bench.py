@@ -29,7 +29,9 @@ PARALLEL = 2
 # Block runs
 # ------------------------------------------------------------------------------
 # Doubler core alone at points other than the compared one (heavy, 1 mA).
-# vstart is near the settled VRECT, so that 1 nF settles within the run.
+# vstart is near the settled VRECT, so that 1 nF settles within the run. The
+# light range's loaded point is 70 uA, what the doubler delivers with 50 uA
+# on VOUT.
 
 CORE_RUNS = {
     "heavy_half":   dict(heavy=1, iload=0.5e-3, vstart=1.27, tstop=5e-6),
@@ -37,7 +39,7 @@ CORE_RUNS = {
     "heavy_noload": dict(heavy=1, iload=0.0,    vstart=1.30, tstop=5e-6),
     "heavy_light":  dict(heavy=1, iload=50e-6,  vstart=1.30, tstop=5e-6),
     "light_noload": dict(heavy=0, iload=0.0,    vstart=1.48, tstop=8e-6),
-    "light_load":   dict(heavy=0, iload=50e-6,  vstart=1.40, tstop=8e-6),
+    "light_load":   dict(heavy=0, iload=70e-6,  vstart=1.37, tstop=8e-6),
 }
 
 # The fits use the doubler's own output current, so a slow drift only moves
