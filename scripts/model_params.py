@@ -103,8 +103,9 @@ def released_params(no_load, loaded):
     """Threshold drop, resistance and input loss of the released mode.
 
     VRECT = (4/pi) Vin - vpk - rpk I and Iin = (4/pi) I + gpk Vin. The two
-    points give the line through vpk and rpk, and gpk is the mean of their
-    losses."""
+    points give the line through vpk and rpk. gpk is the loaded point's loss,
+    because the no-load loss is larger and the efficiency only matters under
+    load."""
     current0, vrect0, vin0, iin0 = _point(no_load)
     current1, vrect1, vin1, iin1 = _point(loaded)
     if current1 - current0 <= 0 or current1 <= 0:
@@ -113,14 +114,12 @@ def released_params(no_load, loaded):
     headroom1 = RELEASED_RATIO * vin1 - vrect1
     rpk = (headroom1 - headroom0) / (current1 - current0)
     vpk = headroom0 - rpk * current0
-    losses = [(iin0 - RELEASED_RATIO * current0) / vin0,
-              (iin1 - RELEASED_RATIO * current1) / vin1]
-    gpk = float(np.mean(losses))
+    gpk = (iin1 - RELEASED_RATIO * current1) / vin1
     if rpk <= 0:
         raise FitError(f"released-mode resistance came out non-positive: {rpk}")
     if gpk < 0:
         raise FitError(f"released-mode input loss came out negative: {gpk}")
-    return {"vpk": float(vpk), "rpk": float(rpk), "gpk": gpk}
+    return {"vpk": float(vpk), "rpk": float(rpk), "gpk": float(gpk)}
 
 
 def is_released(point):

@@ -258,3 +258,9 @@ def test_parse_figures():
 def test_parse_figures_refuses_missing_or_garbled(text):
     with pytest.raises(mp.FitError):
         mp.parse_figures(text, ("vrect",))
+
+
+def test_released_loss_comes_from_the_loaded_point():
+    no_load = released_point(0.0, 0.22, 1400.0, 3e-5)
+    loaded = released_point(70e-6, 0.22, 1400.0, 1.5e-5)
+    assert mp.released_params(no_load, loaded)["gpk"] == pytest.approx(1.5e-5, rel=1e-6)

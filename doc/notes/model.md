@@ -30,7 +30,7 @@ The table below lists the block runs and what each gives.
 | Parameter | Block run | Arithmetic |
 |---|---|---|
 | rsc, gin | Core, heavy range, 0.5 and 1.5 mA | rsc: least-squares slope of V(LA, LB) - VRECT against I through zero. gin: mean of (Iin - I)/V(LA, LB). |
-| vpk, rpk, gpk (light range) | Core, light range, no load and 50 uA | Line through the two points of (4/pi) V(LA, LB) - VRECT against I. gpk: mean of (Iin - (4/pi) I)/V(LA, LB). |
+| vpk, rpk, gpk (light range) | Core, light range, no load and 70 uA (the doubler's delivery with 50 uA on VOUT) | Line through the two points of (4/pi) V(LA, LB) - VRECT against I. gpk: (Iin - (4/pi) I)/V(LA, LB) at 70 uA. |
 | latched, released | The no-load point of each range | Released when VRECT lies above V(LA, LB), the latched bound. The light range's latched mode is not characterised. |
 | gclamp, vclamp, nclamp | Limiter alone, VRECT swept from 1.2 to 2.0 V in 2 mV steps, coil ends at VSS | Straight line through the points between 10 and 30 mA, then nclamp from the voltage where the sweep crosses 1 uA. |
 | voffset, rout | ldo, por, bias, range_shift with VRECT forced at 1.55 V, no load and 1 mA | VOUT at no load less VREF, and the VOUT drop over 1 mA. |
@@ -39,15 +39,15 @@ The table below lists the block runs and what each gives.
 
 The core runs at 0.85 V per side in the heavy range with no load and at 50 uA are also made, and print their figures, but fit nothing.
 
-The parameters at each corner are given below, from the runs of section 4.
+The parameters at each corner are given below, from the runs of `make sweeps` (they are also written at the head of doc/sweeps/model_sweep.csv).
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
 | rsc | 39.80 | 40.37 | 55.11 | ohm |
 | gin | 126.3 | 76.6 | 137.8 | uS |
 | light vpk | 0.2230 | 0.1831 | 0.2540 | V |
-| light rpk | 1375 | 1488 | 1327 | ohm |
-| light gpk | 16.95 | 11.97 | 26.78 | uS |
+| light rpk | 1392 | 1499 | 1341 | ohm |
+| light gpk | 9.32 | 5.47 | 18.67 | uS |
 | gclamp | 2.587 | 2.003 | 5.163 | S |
 | vclamp | 1.7050 | 1.7331 | 1.6949 | V |
 | nclamp | 2.49 | 4.42 | 1.99 | mV |
@@ -58,7 +58,7 @@ The parameters at each corner are given below, from the runs of section 4.
 | iq | 24.47 | 17.57 | 29.27 | uA |
 | gq | 1.25 | 2.61 | 1.39 | uS |
 
-In the heavy range the core stays latched down to no load at every corner: at 0.85 V per side VRECT is 1.305 V with no load and 1.302 V at 50 uA (tt), both under V(LA, LB), so the heavy range has no released mode. The light range is released at no load and 50 uA (1.477 V and 1.405 V at tt).
+In the heavy range the core stays latched down to no load at every corner: at 0.85 V per side VRECT is 1.305 V with no load and 1.302 V at 50 uA (tt), both under V(LA, LB), so the heavy range has no released mode. The light range is released at no load and 70 uA (1.477 V and 1.375 V at tt).
 
 ## 3 Testbench
 
@@ -70,7 +70,7 @@ The bench prints error_points (the absolute difference of the two efficiencies),
 
 ## 4 Results
 
-The figures below come from `signoff sim signoff/gratwin.toml model --corner C` for C in tt, ss_cold and ff_hot. The transistor side is the top cell with the extracted doubler core (merged fingers) and every other block from its schematic, the model side is the averaged model.
+The figures below come from `signoff sim -j 1 signoff/gratwin.toml model --corner tt,ss_cold,ff_hot`, and the runs of `make sweeps` repeated them exactly. The transistor side is the top cell with the extracted doubler core (merged fingers) and every other block from its schematic, the model side is the averaged model.
 
 | Corner | Efficiency, extracted core (%) | Efficiency, model (%) | Error (points) | VRECT, extracted core (V) | VRECT, model (V) |
 |---|---|---|---|---|---|
@@ -80,13 +80,13 @@ The figures below come from `signoff sim signoff/gratwin.toml model --corner C` 
 
 model_agreement (at most 5 points) is met at every corner.
 
-One corner takes about 56 s of wall time and 105 to 120 s of CPU time on two ngspice processes (tt, measured by the bench's own cpu_s figure and by the shell). The transistor run of the top cell is about 60 s of it, and the eight block runs share the other process.
+In `signoff sim -j 1 signoff/gratwin.toml model --corner tt,ss_cold,ff_hot` a corner took 64 to 87 s of wall time and 122 to 165 s of CPU time (the bench's cpu_s figure, all its ngspice processes), with at most two ngspice processes at once. The transistor run of the top cell is about 60 s of it, and the block runs share the other process. The three corners took 3 min 46 s.
 
 ## 5 Where the model holds
 
 The model is fitted at 0.85 V per side. In the heavy range it holds for the latched bridge, which the core shows at every load from no load to 1.5 mA at that field. Its efficiency at 1 mA lies between two fitted loads, so the comparison point is an interpolation. The latched load line is not straight: V(LA, LB) - VRECT is about 16 mV at no load and grows at about 27 ohm (tt), while rsc through zero is 40 ohm, so the model's VRECT is a few millivolts off at 0.5 and 1.5 mA and more at no load.
 
-In the light range the model holds in the released mode from no load to 50 uA at 0.85 V per side. The light range's latched mode is not fitted, so a light-range load well beyond 50 uA, where the transistors latch (about 80 uA at ff_hot), is outside the model.
+In the light range the model holds in the released mode from no load to 70 uA of doubler current (50 uA on VOUT) at 0.85 V per side. Its light-range efficiency is compared with no transistor run by the bench. The light range's latched mode is not fitted, so a light-range load well beyond that, where the transistors latch (about 80 uA at ff_hot in the bridge characterisation), is outside the model.
 
 At fields above 0.85 V per side the source equivalent still holds for a latched bridge, but the limiter then clamps VRECT, and the model represents only its shunt on VRECT. The limiter's coil-end shunts draw their current through the source network, which a DC sweep cannot reproduce, so they are left out of the model. Their share of the clamp current at 1.3 to 2.0 V per side is not modelled, and the model's efficiency there is a figure of the doubler and the VRECT shunt alone. The limiter's leakage below onset (about 0.3 uA) is below the model's exponential and is also left out.
 
@@ -94,7 +94,21 @@ The model has no ripple, no start-up and no temperature of its own: each corner'
 
 ## 6 Sweeps
 
-`make sweeps` (outside CI) runs scripts/model_sweep.py. It runs the model bench at each corner, reads the param_ figures, and runs the model over load (0 to 1 mA in the heavy range, 0 to 50 uA in the light range) against field (0.85, 1.0, 1.3, 1.6 and 2.0 V per side). It writes doc/sweeps/model_sweep.csv, whose first line names the script and the runs. A failed point is kept as a row with empty figures and a comment line giving the reason. Where doc/sweeps/transistor_points.csv exists, the model's error at each of its points goes into doc/sweeps/model_error.csv.
+`make sweeps` (outside CI) runs scripts/model_sweep.py. It runs the model bench at each corner, reads the param_ figures, and runs the model over load (0 to 1 mA in the heavy range, 0 to 50 uA in the light range) against field (0.85, 1.0, 1.3, 1.6 and 2.0 V per side). It writes doc/sweeps/model_sweep.csv, whose first line names the script and the runs. A failed point is kept as a row with empty figures and a comment line giving the reason. Where doc/sweeps/transistor_points.csv exists, the model's error at each of its points goes into doc/sweeps/model_error.csv. That file did not exist when the sweep was last run, so no model_error.csv was written.
+
+The table below gives a few points of the last sweep (model, every point converged).
+
+| Corner | Range | Per side (V) | Load on VOUT | VRECT (V) | VOUT (V) | Efficiency (%) |
+|---|---|---|---|---|---|---|
+| tt | heavy | 0.85 | 0 | 1.327 | 1.202 | 12.7 |
+| tt | heavy | 0.85 | 1 mA | 1.235 | 1.197 | 83.6 |
+| tt | heavy | 1.0 | 1 mA | 1.469 | 1.197 | 82.0 |
+| tt | heavy | 2.0 | 1 mA | 1.710 | 1.197 | 71.8 |
+| tt | light | 0.85 | 50 uA | 1.367 | 1.202 | 71.4 |
+| ss_cold | light | 0.85 | 50 uA | 1.410 | 1.200 | 76.7 |
+| ff_hot | light | 0.85 | 50 uA | 1.332 | 1.205 | 63.2 |
+
+Efficiency at no load is that of the quiescent current alone, and above about 1.1 V per side VRECT sits on the limiter's clamp. The light-range points at 0.85 V per side can be set beside the light testbench of the README's whole run on commit 52bf92b (extracted core), which gave 64.07% at ff_hot and 76.88% at ss_cold. That run is of an earlier commit and was not repeated here, so the comparison is indicative only.
 
 ## 7 Failures met
 
@@ -107,4 +121,16 @@ The model has no ripple, no start-up and no temperature of its own: each corner'
 
 ## 8 Planted fault
 
-tests/faults/shunt_gates_cross_coupled.patch, entered as a [[fault]] on the model_agreement row, ties the gates of the limiter's two coil-end shunts to the opposite coil end, as the bridge's own switches are wired. The shunts then act as a second NMOS pair of the bridge, the latch circulates more current, and heavy-range efficiency falls, while the limiter's DC sweep (coil ends at VSS) and the doubler's core runs do not see the change. Applied to a copy of the project, `signoff sim signoff/gratwin.toml model --corner tt` gave 77.625% on the transistors against 83.643% from the model, an error of 6.02 points against the limit of 5. The transistors' VRECT stayed at 1.229 V, so reset stayed released. The margin is small (1.02 points at tt). Two slips in range_shift were tried first on the heavy testbench in a copy (tt): the SEL_B inverter fed from the wrong node collapsed VRECT to 1.017 V and asserted reset, so the bench gave no figure, and a hundredfold longer SEL or SEL_B driver moved efficiency by less than 0.4 points.
+tests/faults/shunt_gates_cross_coupled.patch, entered as a [[fault]] on the model_agreement row, ties the gates of the limiter's two coil-end shunts to the opposite coil end, as the bridge's own switches are wired. The shunts then act as a second NMOS pair of the bridge, the latch circulates more current, and heavy-range efficiency falls, while the limiter's DC sweep (coil ends at VSS) and the doubler's core runs do not see the change.
+
+The patch was applied to a copy of the project outside the repository and `signoff sim signoff/gratwin.toml model --corner C` was run there. The table below gives the figures (transistor side with the extracted core).
+
+| Corner | Efficiency, extracted core (%) | Efficiency, model (%) | Error (points) | VRECT, extracted core (V) |
+|---|---|---|---|---|
+| tt | 77.625 | 83.643 | 6.02 | 1.2293 |
+| ss_cold | 87.034 | 88.287 | 1.25 | not kept |
+| ff_hot | 75.344 | 81.620 | 6.28 | 1.2164 |
+
+The row fails at tt and ff_hot, so the fault is caught, with about 1 point of margin. Reset stayed released in every run. `signoff run signoff/gratwin.toml --only faults` was started but stopped, because it first reruns every row of the configuration on a clean copy, which takes far longer on one core than the time available; the fault check of signoff itself was therefore not run.
+
+Two slips in range_shift were tried first on the heavy testbench in a copy at tt. The SEL_B inverter fed from light_b instead of SEL collapsed VRECT to 1.017 V and asserted reset, so the testbench gave no figure. A hundredfold longer SEL or SEL_B driver moved efficiency by less than 0.4 points.
