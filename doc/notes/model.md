@@ -37,7 +37,7 @@ The table below lists the block runs and what each gives.
 | vdropout, rdropout | The same, VRECT at 1.14 V, 0.5 and 1 mA | Line of VRECT - VOUT against the load. |
 | iq, gq | The same, VRECT at 1.30 and 1.55 V, no load | Line of the VRECT current, read at 1.4 V. |
 
-The core runs at 0.85 V per side in the heavy range with no load and at 50 uA are also made, and print their figures, but fit nothing.
+The heavy range's core runs with no load and at 50 uA decide whether that range has a released mode, and print their figures, but fit no value.
 
 The parameters at each corner are given below, from the runs of `make sweeps` (they are also written at the head of doc/sweeps/model_sweep.csv).
 
@@ -66,7 +66,7 @@ Bench model of signoff/gratwin.toml is a command, `python3 scripts/model_bench.p
 
 The transistor side is benches/heavy.sp itself, on the top cell (circuits/gratwin.spice) at 0.85 V per side, heavy range and 1 mA, so efficiency is measured exactly as the heavy testbench measures it (architecture, section 4). The model side is model_run.sp: the source equivalent of section 1, the model subcircuit and a 1 mA sink on VOUT, solved as an operating point. Its efficiency is the doubler's output power over V(LA, LB) times the current into LA. The model is loaded by `pre_osdi` in that deck's control section and not by `[spice] osdi`, because the latter would load it into every simulation of the configuration.
 
-The bench prints error_points (the absolute difference of the two efficiencies), efficiency_model_pct, efficiency_transistor_pct, vrect_model, vrect_transistor, vout_model, every parameter as param_NAME, and each block run's VRECT and efficiency. A failed simulation, a failed measure, a core run that has not settled after three restarts, a missing or stale build/model/gratwin.osdi or a fit that gives a non-physical value prints "error: ..." and no error_points, and the command exits non-zero.
+The bench prints error_points (the absolute difference of the two efficiencies), efficiency_model_pct, efficiency_transistor_pct, vrect_model, vrect_transistor, vout_model, every parameter as param_NAME, and each block run's VRECT and efficiency. A failed simulation, a failed measure, a core run that has not settled after three restarts, a missing build/model/gratwin.osdi (make model builds it, and `make test` depends on it) or a fit that gives a non-physical value prints "error: ..." and no error_points, and the command exits non-zero.
 
 ## 4 Results
 
