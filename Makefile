@@ -12,7 +12,7 @@ GDS     := build/gds/doubler.gds
 MERGED  := build/extracted/doubler_merged.spice
 PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: setup layout merged plot frontend bench test pending lock clean
+.PHONY: setup layout merged model sweeps plot frontend bench test pending lock clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -53,6 +53,22 @@ $(MERGED): $(GDS) scripts/merge_fingers.py tests/test_merge_fingers.py circuits/
 
 merged: $(MERGED)
 
+# ------------------------------------------------------------------------------
+# Averaged model
+# ------------------------------------------------------------------------------
+
+OSDI := build/model/gratwin.osdi
+
+$(OSDI): model/gratwin.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model: $(OSDI)
+
+# Load-against-field sweeps of the model, outside CI
+sweeps: $(OSDI) layout merged
+	python3 scripts/model_sweep.py
+
 plot: $(GDS)
 	$(PYTHON) layout/plot.py $(GDS) doc/plots/doubler_layout.png
 
@@ -74,7 +90,7 @@ bench: $(STAMP)
 # target, but every run still goes ahead. The pytest cache is left off to keep
 # the tree clean.
 
-test: $(STAMP) layout merged
+test: $(STAMP) layout merged model
 	status=0; \
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
