@@ -1,0 +1,79 @@
+points: efficiency, VRECT and VOUT at one field, range and load
+* ==============================================================================
+* points.sp  Efficiency, VRECT and VOUT at one operating point
+* ==============================================================================
+
+* The heavy and light benches at any load: amp, heavy and iload come from the
+* command line. The run starts settled above the POR release so that the
+* operating point finds reset released, at 1.40 V in the heavy range and at
+* 1.38 V in the light range, where the output resistance is high and a start
+* far from the loaded level would not settle within the run.
+
+* The load ramps in from 0.2 us. The .ic on VOUT leaves the LDO's gate
+* undefined in the operating point, so a load present at t = 0 would trip the
+* POR's VOUT brown-out detector.
+
+.include circuits/gratwin.spice
+.include benches/field.inc
+.include benches/tag.inc
+
+.param vstart = {heavy > 0.5 ? 1.40 : 1.38}
+.param tstop  = {heavy > 0.5 ? 5u : 8u}
+
+* reference behind 10 kohm
+vref_src vref_s 0 {vref}
+rvref    vref_s VREF 10k
+
+* field and input-current meter
+xfield  fa fb 0 field amp={amp} ton=0 trise=0.1u
+vin_a   fa LA 0
+vin_b   fb LB 0
+
+xtop LA LB VRECT VOUT VREF RANGE RST_N 0 gratwin
+xtag VOUT RANGE RST_N 0 tag follow=0 heavy={heavy} iload={iload} tload=0.2u tload_off=1
+
+.ic v(VRECT)={vstart} v(VOUT)=1.2
+.save v(VRECT) v(LA) v(LB) i(vin_a) i(v.xtop.vrect_meter) v(RST_N) v(VOUT)
+.tran 0.2n {tstop} 0 0.2n
+
+.control
+run
+
+* last 20 carrier periods, as the heavy and light benches
+let period  = 1/13.56e6
+let t_end   = time[length(time)-1]
+let t_start = t_end - 20*period
+
+let vrect_mean = -1
+let vout_mean  = -1
+let irect_mean = -1
+let pin        = -1
+let rst_min    = -1
+meas tran vrect_mean avg v(VRECT)              from=$&t_start to=$&t_end
+meas tran vout_mean  avg v(VOUT)               from=$&t_start to=$&t_end
+meas tran irect_mean avg i(v.xtop.vrect_meter) from=$&t_start to=$&t_end
+let pin_inst = (v(LA) - v(LB))*i(vin_a)
+meas tran pin        avg pin_inst              from=$&t_start to=$&t_end
+meas tran rst_min    min v(RST_N)              from=$&t_start to=$&t_end
+
+* A reset inside the window would force the light range, so it voids the run.
+let measured = 0
+if vrect_mean > 0 & vout_mean > 0 & irect_mean > 0 & pin > 0
+  let measured = 1
+end
+if measured & rst_min < 0.6
+  echo "error: reset asserted inside the window"
+  let measured = 0
+end
+
+if measured
+  let efficiency_pct = 100*vrect_mean*irect_mean/pin
+  echo "efficiency_pct = $&efficiency_pct"
+  echo "vrect = $&vrect_mean"
+  echo "vout = $&vout_mean"
+  echo "rst_min = $&rst_min"
+else
+  echo "error: a measure failed, so no figure is printed"
+end
+.endc
+.end
