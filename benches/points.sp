@@ -39,26 +39,30 @@ xtag VOUT RANGE RST_N 0 tag follow=0 heavy={heavy} iload={iload} tload=0.2u tloa
 .control
 run
 
-* last 20 carrier periods, as the heavy and light benches
+* last 20 carrier periods, as the heavy and light benches, and the 20 before
+* them for drift
 let period  = 1/13.56e6
 let t_end   = time[length(time)-1]
 let t_start = t_end - 20*period
+let t_early = t_start - 20*period
 
-let vrect_mean = -1
-let vout_mean  = -1
-let irect_mean = -1
-let pin        = -1
-let rst_min    = -1
-meas tran vrect_mean avg v(VRECT)              from=$&t_start to=$&t_end
-meas tran vout_mean  avg v(VOUT)               from=$&t_start to=$&t_end
-meas tran irect_mean avg i(v.xtop.vrect_meter) from=$&t_start to=$&t_end
+let vrect_mean  = -1
+let vrect_early = -1
+let vout_mean   = -1
+let irect_mean  = -1
+let pin         = -1
+let rst_min     = -1
+meas tran vrect_mean  avg v(VRECT)              from=$&t_start to=$&t_end
+meas tran vrect_early avg v(VRECT)              from=$&t_early to=$&t_start
+meas tran vout_mean   avg v(VOUT)               from=$&t_start to=$&t_end
+meas tran irect_mean  avg i(v.xtop.vrect_meter) from=$&t_start to=$&t_end
 let pin_inst = (v(LA) - v(LB))*i(vin_a)
-meas tran pin        avg pin_inst              from=$&t_start to=$&t_end
-meas tran rst_min    min v(RST_N)              from=$&t_start to=$&t_end
+meas tran pin         avg pin_inst              from=$&t_start to=$&t_end
+meas tran rst_min     min v(RST_N)              from=$&t_start to=$&t_end
 
 * A reset inside the window would force the light range, so it voids the run.
 let measured = 0
-if vrect_mean > 0 & vout_mean > 0 & irect_mean > 0 & pin > 0
+if vrect_mean > 0 & vrect_early > 0 & vout_mean > 0 & irect_mean > 0 & pin > 0
   let measured = 1
 end
 if measured & rst_min < 0.6
@@ -68,9 +72,11 @@ end
 
 if measured
   let efficiency_pct = 100*vrect_mean*irect_mean/pin
+  let drift_mv       = 1e3*(vrect_mean - vrect_early)
   echo "efficiency_pct = $&efficiency_pct"
   echo "vrect = $&vrect_mean"
   echo "vout = $&vout_mean"
+  echo "drift_mv = $&drift_mv"
   echo "rst_min = $&rst_min"
 else
   echo "error: a measure failed, so no figure is printed"
