@@ -13,6 +13,7 @@ MERGED  := build/extracted/doubler_merged.spice
 PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 .PHONY: setup layout merged plot frontend bench test pending lock clean
+.PHONY: sweeps points por_mismatch startup_wave plots
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -65,6 +66,31 @@ frontend: $(STAMP)
 
 bench: $(STAMP)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Datasheet sweeps and plots
+# ------------------------------------------------------------------------------
+# Outside CI. sweeps runs the transistor points, the POR's mismatch samples and
+# the start-up waveform (about 45 CPU-minutes, two runs at a time), then draws
+# the plots. plots draws from the committed tables in doc/sweeps/ alone, so it
+# leaves the start-up plot, whose waveform stays in build/, as it is.
+
+points: $(STAMP) merged
+	$(VENV)/bin/python scripts/transistor_points.py
+
+por_mismatch: $(STAMP)
+	signoff sim $(CONFIG) por --corner tt,ss_cold,ff_hot --samples 30 -j 2
+	$(VENV)/bin/python scripts/datasheet_plots.py por-collect
+
+startup_wave: $(STAMP) merged
+	signoff sim scripts/sweeps.toml startup_wave --corner tt -j 1
+	$(VENV)/bin/python scripts/datasheet_plots.py startup
+
+sweeps: points por_mismatch startup_wave
+	$(MAKE) plots
+
+plots: $(STAMP)
+	$(VENV)/bin/python scripts/datasheet_plots.py efficiency vout por
 
 # ------------------------------------------------------------------------------
 # Sign-off
