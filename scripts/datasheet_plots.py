@@ -385,7 +385,8 @@ def plot_por():
                   linestyle="none", marker="v", markersize=3, color=COLOURS[corner], fillstyle="none")
         if chosen:
             hysteresis = [record["hysteresis_v"]*1e3 for record in chosen]
-            axis.text(offset + POR_SAMPLES/2, 1.245, f"hysteresis\n{min(hysteresis):.1f} to {max(hysteresis):.1f} mV",
+            axis.text(offset + POR_SAMPLES/2, 1.245, f"hysteresis\n{min(hysteresis):.1f} to {max(hysteresis):.1f} mV\n"
+                      "(specification 50 to 150 mV)",
                       fontsize=6, ha="center", va="center")
 
     axis.plot([], [], linestyle="none", marker="^", color="0.3", label="release (VRECT rising)")
