@@ -9,6 +9,13 @@ points: efficiency, VRECT and VOUT at one field, range and load
 * 1.38 V in the light range, where the output resistance is high and a start
 * far from the loaded level would not settle within the run.
 
+* Above 1.1 V per side the limiter clamps, and the start is 1.71 V, its set
+* point. A start at 1.40 V left the limiter's hold node released, so VRECT
+* overshot to 1.9 V (1.3 V per side) and 2.3 V (2.0 V per side), the dropout
+* flag rose and reset asserted, which voided the 1 mA points. A run whose
+* VRECT still moves by more than 10 mV between the last two windows of 20
+* periods is not settled and prints an error.
+
 * The load ramps in from 0.2 us. The .ic on VOUT leaves the LDO's gate
 * undefined in the operating point, so a load present at t = 0 would trip the
 * POR's VOUT brown-out detector.
@@ -17,8 +24,8 @@ points: efficiency, VRECT and VOUT at one field, range and load
 .include benches/field.inc
 .include benches/tag.inc
 
-.param vstart = {heavy > 0.5 ? 1.40 : 1.38}
-.param tstop  = {heavy > 0.5 ? 5u : 8u}
+.param vstart = {amp > 1.1 ? 1.71 : (heavy > 0.5 ? 1.40 : 1.38)}
+.param tstop  = {amp > 1.1 || heavy < 0.5 ? 8u : 5u}
 
 * reference behind 10 kohm
 vref_src vref_s 0 {vref}
@@ -67,6 +74,11 @@ if vrect_mean > 0 & vrect_early > 0 & vout_mean > 0 & irect_mean > 0 & pin > 0
 end
 if measured & rst_min < 0.6
   echo "error: reset asserted inside the window"
+  let measured = 0
+end
+if measured & abs(vrect_mean - vrect_early) > 0.01
+  let drift_mv = 1e3*(vrect_mean - vrect_early)
+  echo "error: VRECT not settled, it moved by $&drift_mv mV over 20 periods"
   let measured = 0
 end
 
