@@ -71,7 +71,7 @@ bench: $(STAMP)
 # Datasheet sweeps and plots
 # ------------------------------------------------------------------------------
 # Outside CI. sweeps runs the transistor points, the POR's mismatch samples and
-# the start-up waveform (about 45 CPU-minutes, two runs at a time), then draws
+# the start-up waveform (about 50 CPU-minutes, two runs at a time), then draws
 # the plots. plots draws from the committed tables in doc/sweeps/ alone, so it
 # leaves the start-up plot, whose waveform stays in build/, as it is.
 

@@ -41,12 +41,16 @@ COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 MARKERS = {"tt": "o", "ss_cold": "s", "ff_hot": "^"}
 AMP_COLOURS = {0.85: "tab:green", 1.3: "tab:orange", 2.0: "tab:purple"}
 
+# Points at 1.3 and 2.0 V per side coincide within a millivolt, so one is drawn hollow
+AMP_STYLES = {0.85: {"markersize": 4}, 1.3: {"markersize": 7, "fillstyle": "none"}, 2.0: {"markersize": 3}}
+
 POR_SAMPLES = 30
 POR_COMMAND = ("signoff sim signoff/gratwin.toml por --corner tt,ss_cold,ff_hot "
                f"--samples {POR_SAMPLES} -j 2")
 RELEASE_WINDOW = (1.29, 1.41)
 RST_THRESHOLD = 0.6
 VOUT_BAND = (1.16, 1.24)
+SPECIFICATION = {"heavy": (60, "1 mA"), "light": (55, "50 uA")}
 
 TABLE_COLUMNS = ["corner", "range", "amp", "load_a", "vrect_v", "vout_v", "efficiency_pct"]
 FIGURE_COLUMNS = ["vrect_v", "vout_v", "efficiency_pct"]
@@ -206,6 +210,10 @@ def plot_efficiency():
                     axes[row][column].plot([point["load_a"]*scale for point in curve],
                                            [point[name] for point in curve],
                                            color=COLOURS[corner], linewidth=1)
+        floor, full = SPECIFICATION[span]
+        axes[0][column].axhline(floor, color="0.5", linewidth=0.6, linestyle=":")
+        axes[0][column].text(0.02, floor + 0.5, f"specification at {full}: {floor} %", fontsize=5.5,
+                             va="bottom", transform=axes[0][column].get_yaxis_transform())
         axes[0][column].set_title(f"{span} range, 0.85 V per side", fontsize=8)
         axes[1][column].set_xlabel(label, fontsize=7)
     axes[0][0].set_ylabel("efficiency (%)", fontsize=7)
@@ -231,7 +239,7 @@ def plot_vout():
 
     for axis in (by_load, by_field):
         axis.axhspan(*VOUT_BAND, color="0.9", zorder=0)
-    by_load.text(0.02, VOUT_BAND[1] - 0.004, "1.2 V \u00b1 40 mV", fontsize=6, va="top",
+    by_load.text(0.98, VOUT_BAND[0] + 0.002, "1.2 V \u00b1 40 mV", fontsize=6, ha="right", va="bottom",
                  transform=by_load.get_yaxis_transform())
 
     amps = sorted({point["amp"] for point in heavy})
@@ -241,8 +249,8 @@ def plot_vout():
             measured = select(heavy, corner=corner, amp=amp)
             if measured:
                 by_load.plot([point["load_a"]*1e3 for point in measured], [point["vout_v"] for point in measured],
-                             linestyle="none", marker=MARKERS[corner], markersize=4, color=colour,
-                             label=f"{amp:g} V, {corner}")
+                             linestyle="none", marker=MARKERS[corner], color=colour, label=f"{amp:g} V, {corner}",
+                             **AMP_STYLES.get(round(amp, 2), {"markersize": 4}))
         if model:
             curve = select(model["points"], corner="tt", range="heavy", amp=amp)
             curve = [point for point in curve if point["load_a"] <= 1.05e-3]
@@ -265,10 +273,13 @@ def plot_vout():
     by_load.set_ylabel("VOUT (V)", fontsize=7)
     by_field.set_title("heavy range, against field", fontsize=8)
     by_field.set_xlabel("open-circuit amplitude per side (V)", fontsize=7)
+    values = [point["vout_v"] for point in heavy]
     for axis in (by_load, by_field):
+        axis.set_ylim(min(VOUT_BAND[0] - 0.01, min(values) - 0.01), max(VOUT_BAND[1] + 0.02, max(values) + 0.02))
         axis.tick_params(labelsize=6)
         axis.grid(True, linewidth=0.3)
-        axis.legend(fontsize=5.5, loc="lower left")
+    by_load.legend(fontsize=5.5, loc="upper center", ncol=3)
+    by_field.legend(fontsize=5.5, loc="upper center", ncol=2)
 
     footer(figure, source_lines(transistors, model))
     figure.tight_layout(rect=(0, 0.09, 1, 1))

@@ -30,8 +30,9 @@ FIGURES = {"vrect": "vrect_v", "vout": "vout_v", "efficiency_pct": "efficiency_p
 # Point set
 # ------------------------------------------------------------------------------
 # Each group is one signoff sim call, every combination of its lists. A heavy
-# point takes about 63 s of CPU and a light point about 98 s, so the set is
-# held near 30 CPU-minutes and the VOUT points beyond 0.85 V are at tt only.
+# point at 0.85 V per side takes about 63 s of CPU, a light point about 98 s
+# and a clamped point (1.3 or 2.0 V per side, 8 us) about 130 s, so the VOUT
+# points beyond 0.85 V are at tt only. The whole set takes about 37 CPU-minutes.
 
 GROUPS = [
     {"corners": CORNERS, "amp": ["0.85"], "heavy": "1", "iload": ["0.1m", "0.25m", "0.5m", "1m"]},
