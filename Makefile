@@ -12,7 +12,8 @@ GDS     := build/gds/doubler.gds
 MERGED  := build/extracted/doubler_merged.spice
 PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: setup layout merged model sweeps plot frontend bench test pending lock clean
+.PHONY: setup layout merged model plot frontend bench test pending lock clean
+.PHONY: sweeps points por_mismatch startup_wave model_sweep plots
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -65,10 +66,6 @@ $(OSDI): model/gratwin.va
 
 model: $(OSDI)
 
-# Load-against-field sweeps of the model, outside CI
-sweeps: $(OSDI) layout merged
-	python3 scripts/model_sweep.py
-
 plot: $(GDS)
 	$(PYTHON) layout/plot.py $(GDS) doc/plots/doubler_layout.png
 
@@ -81,6 +78,35 @@ frontend: $(STAMP)
 
 bench: $(STAMP)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Datasheet sweeps and plots
+# ------------------------------------------------------------------------------
+# Outside CI. sweeps runs the transistor points, the POR's mismatch samples,
+# the start-up waveform and the model over load and field (about 50
+# CPU-minutes, two runs at a time), then draws the plots. plots draws from the committed tables in doc/sweeps/ alone, so it
+# leaves the start-up plot, whose waveform stays in build/, as it is.
+
+points: $(STAMP) merged
+	$(VENV)/bin/python scripts/transistor_points.py
+
+por_mismatch: $(STAMP)
+	signoff sim $(CONFIG) por --corner tt,ss_cold,ff_hot --samples 30 -j 2
+	$(VENV)/bin/python scripts/datasheet_plots.py por-collect
+
+startup_wave: $(STAMP) merged
+	signoff sim scripts/sweeps.toml startup_wave --corner tt -j 1
+	$(VENV)/bin/python scripts/datasheet_plots.py startup
+
+# The model's error is taken at the transistor points, so it runs after them.
+model_sweep: $(STAMP) $(OSDI) merged points
+	$(VENV)/bin/python scripts/model_sweep.py
+
+sweeps: points por_mismatch startup_wave model_sweep
+	$(MAKE) plots
+
+plots: $(STAMP)
+	$(VENV)/bin/python scripts/datasheet_plots.py efficiency vout por
 
 # ------------------------------------------------------------------------------
 # Sign-off
