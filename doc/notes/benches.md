@@ -118,3 +118,18 @@ signoff/gratwin.toml limiter_carrier --corner tt`, schematic). The phase is
 now unwrapped downwards from the highest tone, taken as a lag of 0 to 360 deg,
 and a phase lead at the crossover is an error. The same run then gave
 59.97 deg.
+
+## 11 Sweep points started below the clamp level
+
+The first transistor points at 1.3 and 2.0 V per side started, as the heavy
+testbench does, with VRECT at 1.40 V. The field then rose to its full
+amplitude within 0.1 us while the limiter's hold node was released, VRECT
+overshot (2.45 V at 2.0 V per side, tt, heavy range, 1 mA), reset asserted
+and both 1 mA points printed no figure, while the no-load points had not
+settled by the end of the run (drift of -87 and -60 mV a window). The run was
+`signoff sim scripts/sweeps.toml points --corner tt --at amp=1.3,2.0 --at
+heavy=1 --at iload=0,1m` at da9a7aa, extracted core. The points testbench now
+starts at the clamp's set point (1.71 V) above 1.1 V per side, and a run whose
+VRECT moves by more than 10 mV between its last two windows is an error. The
+overshoot itself comes from a start that no field produces (a reader's field
+rises over about 1 us, from zero), so it is listed and not judged by a row.
