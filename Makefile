@@ -18,12 +18,16 @@ PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 # ------------------------------------------------------------------------------
 # Set-up
 # ------------------------------------------------------------------------------
-# Debian packages and a Python environment for the scripts. signoff, ngspice
-# and the SKY130 kit come with the machine and are checked, not installed.
+# Debian packages and a Python environment for the scripts. signoff, ngspice,
+# openvaf, the SKY130 kit and python3's numpy (which the model testbench,
+# started by signoff, imports) come with the machine and are checked, not
+# installed.
 
 $(STAMP): requirements.txt
 	command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
 	command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
+	command -v openvaf >/dev/null || { echo "error: openvaf is not on PATH"; exit 1; }
+	python3 -c "import numpy" || { echo "error: the model testbench needs numpy in python3"; exit 1; }
 	test -f "$$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" || { echo "error: no sky130A kit under PDK_ROOT"; exit 1; }
 	if [ "$$(id -u)" = 0 ]; then \
 	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make rsync python3-venv >/dev/null; \
