@@ -18,11 +18,14 @@ needs and that is missing or unreadable stops the script with an error.
 import csv
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-import matplotlib
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from transistor_points import revision  # noqa: E402
+
+import matplotlib  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -500,14 +503,6 @@ def plot_startup():
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
-
-def revision():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True, check=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "scripts/sweeps.toml"],
-                           cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    return result.stdout.strip() + (" with local changes" if dirty else "")
-
 
 ACTIONS = {
     "efficiency": plot_efficiency,
