@@ -242,8 +242,8 @@ same order.
        resistance.
      - Minor
      - The model takes the per-side amplitude as that of the square wave.
-     - Not built yet; the model and its agreement row are on the pending
-       list.
+     - model bench (model_agreement at every corner); the model's error at
+       the transistor points of the sweeps (datasheet, section 7).
    * - 23
      - A VRECT-side assert cannot meet the field-loss case over the POR's
        window, whose lowest assert point is 1.162 to 1.168 V.
@@ -279,7 +279,8 @@ same order.
        carrier's power alone is lower than the specification's figure.
      - Minor
      - The datasheet gives both figures.
-     - Not built yet; the datasheet is on the pending list.
+     - heavy and light benches (efficiency_carrier_pct, carrier_power_uw,
+       third_power_uw); datasheet, section 5.
 
 4. Changes to the architecture
 ------------------------------
@@ -325,7 +326,7 @@ for rows 18 to 27: field_loss is missed at 1.064 V (ff_hot) after three
 recorded attempts; brownout, reset_held at every amplitude and range, clamp
 at heavy = 1, clamp_step_running and limiter_carrier_margin are met;
 light_efficiency is met with its worst at ff_hot; rect_voltage is printed
-unmet under out_of_reach; the model (row 22) and the datasheet (row 27) are
-not built yet; the whole CI run took 1103 s. Rows 1 to 17 and the cases of
+unmet under out_of_reach; the model (row 22) meets model_agreement at every
+corner, and the datasheet gives both efficiency figures (row 27). Rows 1 to 17 and the cases of
 section 2 keep the state given in the README's table; case 3 of section 2 is
 now covered by limiter_carrier_margin and clamp_step_running.
