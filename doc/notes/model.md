@@ -131,6 +131,6 @@ The patch was applied to a copy of the project outside the repository and `signo
 | ss_cold | 87.034 | 88.287 | 1.25 | not kept |
 | ff_hot | 75.344 | 81.620 | 6.28 | 1.2164 |
 
-The row fails at tt and ff_hot, so the fault is caught, with about 1 point of margin. Reset stayed released in every run. `signoff run signoff/gratwin.toml --only faults` was started but stopped, because it first reruns every row of the configuration on a clean copy, which takes far longer on one core than the time available; the fault check of signoff itself was therefore not run.
+The row fails at tt and ff_hot, so the fault is caught, with about 1 point of margin. Reset stayed released in every run. The fault check of the whole run of `.ci/run` on 10ac82b (`signoff run signoff/gratwin.toml`) caught it the same way: 6.2753 points at ff_hot, with 1.2525 to 6.2753 points over the three corners.
 
 Two slips in range_shift were tried first on the heavy testbench in a copy at tt. The SEL_B inverter fed from light_b instead of SEL collapsed VRECT to 1.017 V and asserted reset, so the testbench gave no figure. A hundredfold longer SEL or SEL_B driver moved efficiency by less than 0.4 points.
