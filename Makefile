@@ -99,7 +99,7 @@ por_mismatch: $(STAMP)
 	$(VENV)/bin/python scripts/datasheet_plots.py por-collect
 
 startup_wave: $(STAMP) merged
-	signoff sim scripts/sweeps.toml startup_wave --corner tt -j 1
+	signoff sim $(CONFIG) startup --corner tt --at amp=0.85 --at heavy=0 -j 1
 	$(VENV)/bin/python scripts/datasheet_plots.py startup
 
 # The model's error is taken at the transistor points, so it runs after them.

@@ -38,5 +38,11 @@ if t_last ge t_end
 end
 let ready_us = t_last*1e6
 echo "ready_us = $&ready_us"
+
+* waveform into the run folder for the datasheet's plot, one time column
+set wr_singlescale
+set wr_vecnames
+option numdgt=6
+wrdata startup_wave.txt v(VRECT) v(VOUT) v(RST_N)
 .endc
 .end

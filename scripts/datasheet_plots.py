@@ -8,7 +8,7 @@ and records the POR's mismatch samples from a signoff sim run.
 
     python3 scripts/datasheet_plots.py efficiency vout por   from committed tables
     python3 scripts/datasheet_plots.py por-collect           after the POR mismatch run
-    python3 scripts/datasheet_plots.py startup               after the startup_wave run
+    python3 scripts/datasheet_plots.py startup               after the startup run at tt
 
 Each plot names, in its footer, the run behind every data set and whether it
 comes from the model, the schematic or the extracted core. A table that a plot
@@ -37,7 +37,8 @@ POINTS_CSV = SWEEPS / "transistor_points.csv"
 MODEL_CSV = SWEEPS / "model_sweep.csv"
 POR_CSV = SWEEPS / "por_mismatch.csv"
 POR_VALUES = ROOT / "build" / "signoff" / "gratwin.sim.por" / "spec" / "values.csv"
-WAVE_RUNS = ROOT / "build" / "signoff" / "sweeps.sim.startup_wave" / "spec" / "startup_wave"
+STARTUP_COMMAND = "signoff sim signoff/gratwin.toml startup --corner tt --at amp=0.85 --at heavy=0"
+WAVE_RUNS = ROOT / "build" / "signoff" / "gratwin.sim.startup" / "spec" / "startup"
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
@@ -495,7 +496,7 @@ def plot_startup():
     axis.legend(fontsize=6, loc="lower right")
 
     footer(figure, [f"Extracted doubler core (fingers merged), other blocks schematic: "
-                    f"signoff sim scripts/sweeps.toml startup_wave --corner tt, commit {revision()}"])
+                    f"{STARTUP_COMMAND}, commit {revision()}"])
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     save(figure, "startup_wave.png")
 
