@@ -189,17 +189,18 @@ Every part of the specification is built. The doubler core is drawn
 Magic's full rules, matches its schematic in netgen LVS, and meets
 core_efficiency at every corner after extraction. The averaged model
 (model/gratwin.va) takes its parameters from block runs at each corner and
-agrees with the transistors on heavy-range efficiency within 0.32 points
-(doc/notes/model.md). The datasheet is doc/datasheet.md.
+agrees with the transistors (extracted core) on heavy-range efficiency within
+0.32 points in the model bench of the CI run on 10ac82b (doc/notes/model.md). The datasheet is doc/datasheet.md.
 
 Three faults are planted, each a patch that signoff applies to a copy: one
 heavy PMOS finger group of the layout wired to the wrong coil end (caught by
 LVS), the limiter's fast shunt device made a low-threshold one (caught by
 limiter_leakage at ff_hot), and the limiter's coil-end shunts given
 cross-coupled gates, which the model's block runs cannot see (caught by
-model_agreement). Note that signoff's fault check first reruns every row of
-the configuration on a clean copy, which roughly doubles the time of the front
-end's whole run.
+model_agreement). In the CI run on 10ac82b the fault check of the front end
+took 92 s beside its whole run. Run alone (`signoff run
+signoff/gratwin.toml --only faults`) it first reruns every row on a clean copy,
+which took 58 minutes on two processes.
 
 The rectified node at 0.85 V per side and 1 mA stays under the specification's
 1.40 V, which a latching bridge cannot reach behind the bench's source; the

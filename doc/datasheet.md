@@ -141,7 +141,7 @@ The POR's release and assert points of 30 mismatch samples at each corner (schem
 
 ![POR thresholds under mismatch](plots/por_mismatch.png)
 
-The start-up from field-on at 0.85 V per side with no load, in the light range at tt, is shown below (`signoff sim scripts/sweeps.toml startup_wave --corner tt`, extracted core). VOUT regulates from about 5 us and reset is released at 11.18 us, against the specification's 20 us.
+The start-up from field-on at 0.85 V per side with no load, in the light range at tt, is shown below (`signoff sim signoff/gratwin.toml startup --corner tt --at amp=0.85 --at heavy=0`, extracted core). VOUT regulates from about 5 us and reset is released at 11.18 us, against the specification's 20 us.
 
 ![Start-up waveform](plots/startup_wave.png)
 
