@@ -73,7 +73,9 @@ def deck(title, params, body, includes=()):
     return "\n".join(lines) + "\n" + body
 
 
-def run_spice(name, text, run_dir):
+def run_spice(name, text, run_dir, unsettled_ok=False):
+    """Runs one deck. With unsettled_ok the core testbench's own unsettled
+    error is returned to the caller, which restarts the run."""
     path = run_dir / f"{name}.sp"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir,
@@ -81,7 +83,13 @@ def run_spice(name, text, run_dir):
     (run_dir / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise mp.FitError(f"{name}: ngspice exited with {result.returncode}")
-    if re.search(r"^\s*(Error|error)\b", result.stdout + result.stderr, re.MULTILINE):
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if re.match(r"\s*(Error|error)\b", line)]
+    expected = ("error: VRECT has not settled", "error: a measure failed, so no figure")
+    if (unsettled_ok and mp.unsettled_start(result.stdout) is not None
+            and all(line.strip().startswith(expected) for line in errors)):
+        return result.stdout
+    if errors:
         raise mp.FitError(f"{name}: ngspice reported an error (see {name}.log)")
     return result.stdout
 
@@ -90,22 +98,48 @@ def run_spice(name, text, run_dir):
 # Decks
 # ------------------------------------------------------------------------------
 
+def set_params(text, values):
+    """Rewrites a deck's own .param or let line of each name with the given
+    value; a name that the deck does not set is an error."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^(\.param|let)(\s+){name}(\s*)=.*$", re.MULTILINE)
+        text, count = pattern.subn(lambda m: f"{m.group(1)}{m.group(2)}{name}{m.group(3)}= {value}",
+                                   text, count=1)
+        if count != 1:
+            raise mp.FitError(f"the deck sets no {name}")
+    return text
+
+
+def netlist_cells():
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return set(re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
+
+
+def bench_body(path, cells=()):
+    """A bench's deck after its title line, with its includes made absolute.
+    The include of a cell that $SIGNOFF_NETLIST already holds is dropped."""
+    title, _, body = path.read_text().partition("\n")
+    for cell in cells:
+        body = re.sub(rf"^\.include\s+circuits/{re.escape(cell)}\.spice\s*\n", "", body,
+                      flags=re.MULTILINE)
+    body = re.sub(r"^\.include\s+(\S+)", lambda m: f".include {ROOT / m.group(1)}", body,
+                  flags=re.MULTILINE)
+    return title.strip(), body
+
+
 def core_deck(name, run, vstart):
-    params = dict(amp=AMP, heavy=run["heavy"], iload=run["iload"], vstart=f"{vstart:.4f}",
-                  tstop=run["tstop"], cwire=wire_load("cw_la"))
-    return deck(f"model bench: doubler core, {name}", params,
-                (MODEL_DIR / "core_run.sp").read_text(),
-                includes=[ROOT / "benches" / "field.inc"])
+    """The core's own testbench at one of the block runs' points."""
+    title, body = bench_body(ROOT / "benches" / "core.sp", netlist_cells())
+    body = set_params(body, dict(iload=run["iload"], tstop=run["tstop"], vstart=f"{vstart:.4f}",
+                                 cwire=wire_load("cw_la"), drift_max=DRIFT_MV))
+    return deck(f"model bench: {name}, {title}", dict(amp=AMP, heavy=run["heavy"]), body)
 
 
 def transistor_deck():
     """The heavy testbench itself, so that efficiency is measured exactly as
     it measures it."""
-    text = (ROOT / "benches" / "heavy.sp").read_text()
-    title, _, body = text.partition("\n")
-    body = re.sub(r"^\.include\s+(\S+)", lambda m: f".include {ROOT / m.group(1)}", body,
-                  flags=re.MULTILINE)
-    return deck(f"model bench: transistors, {title.strip()}", dict(amp=AMP, heavy=1), body)
+    title, body = bench_body(ROOT / "benches" / "heavy.sp")
+    return deck(f"model bench: transistors, {title}", dict(amp=AMP, heavy=1), body)
 
 
 def model_cards(params, prefix=""):
@@ -142,18 +176,22 @@ def run_core(name, run_dir):
     run = CORE_RUNS[name]
     vstart = run["vstart"]
     for attempt in range(RESTARTS + 1):
-        output = run_spice(name, core_deck(name, run, vstart), run_dir)
-        figures = mp.parse_figures(output, ("vrect", "irect", "pin", "drift_mv"))
-        if abs(figures["drift_mv"]) <= DRIFT_MV:
+        output = run_spice(name, core_deck(name, run, vstart), run_dir, unsettled_ok=True)
+        unsettled = mp.unsettled_start(output)
+        if unsettled is None:
+            core_point(output)
             return output
-        vstart = figures["vrect"] + 2e-3 * figures["drift_mv"]
-    raise mp.FitError(f"{name}: VRECT has not settled, drift {figures['drift_mv']:.2f} mV "
+        drift, vrect = unsettled
+        vstart = vrect + 2e-3 * drift
+    raise mp.FitError(f"{name}: VRECT has not settled, drift {drift:.2f} mV "
                       f"after {RESTARTS} restarts")
 
 
 def core_point(output):
-    figures = mp.parse_figures(output, ("vrect", "irect", "pin", "drift_mv"))
-    return dict(irect=figures["irect"], vrect=figures["vrect"], pin=figures["pin"], amp=AMP)
+    """The core testbench's figures as a load point, in amperes and watts."""
+    figures = mp.parse_figures(output, ("vrect", "irect_ua", "pin_uw", "drift_mv"))
+    return dict(irect=1e-6 * figures["irect_ua"], vrect=figures["vrect"],
+                pin=1e-6 * figures["pin_uw"], amp=AMP)
 
 
 def limiter_sweep(output):

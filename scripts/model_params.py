@@ -261,6 +261,24 @@ def efficiency_pct(vrect, irect, pin):
     return 100 * vrect * irect / pin
 
 
+UNSETTLED = re.compile(r"^\s*error: VRECT has not settled, drift (\S+) mV from (\S+) V\s*$",
+                       re.MULTILINE)
+
+
+def unsettled_start(text):
+    """Drift (mV) and VRECT (V) of a core testbench run that reported an
+    unsettled start, or None when it reported none."""
+    matches = UNSETTLED.findall(text)
+    if not matches:
+        return None
+    if len(matches) > 1:
+        raise FitError("the run reported more than one unsettled start")
+    drift, vrect = (_finite(name, value) for name, value in zip(("drift", "vrect"), matches[0]))
+    if vrect <= 0:
+        raise FitError(f"the unsettled run's VRECT is not positive: {vrect}")
+    return drift, vrect
+
+
 def parse_figures(text, required=()):
     """name = number lines of a simulator log; an error line or a missing
     or unreadable figure fails."""
