@@ -80,17 +80,29 @@ endmodule
 // DC shunt current against VRECT: exponential below the clamp and straight
 // above it, joined by a softplus,
 //   I = gclamp*nclamp*ln(1 + exp((VRECT - vclamp)/nclamp))
+// The coil-end shunts share the VRECT shunt's gate and draw kcoil times its
+// current with both coil ends held at VRECT. Each conducts only while its
+// coil end is high, so the averaged input carries the share coil_duty of
+// that current across the coil ends.
 
-module gratwin_limiter(VRECT, VSS);
-    inout VRECT, VSS;
-    electrical VRECT, VSS;
+module gratwin_limiter(VRECT, LA, LB, VSS);
+    inout VRECT, LA, LB, VSS;
+    electrical VRECT, LA, LB, VSS;
 
-    parameter real gclamp = 0.1   from (0:inf);   // slope above the clamp (S)
-    parameter real vclamp = 1.75  from (0:inf);   // clamp level (V)
-    parameter real nclamp = 0.03  from (0:inf);   // exponential slope below it (V)
+    parameter real gclamp    = 0.1   from (0:inf);   // slope above the clamp (S)
+    parameter real vclamp    = 1.75  from (0:inf);   // clamp level (V)
+    parameter real nclamp    = 0.03  from (0:inf);   // exponential slope below it (V)
+    parameter real kcoil     = 0     from [0:inf);   // coil-end pair over the VRECT shunt
+    parameter real coil_duty = 0.5   from [0:1];     // share of the period a coil end is high
+    parameter real vsmooth   = 10e-3 from (0:inf);   // one-way knee of the coil-end current (V)
+
+    real ishunt;
 
     analog begin
-        I(VRECT, VSS) <+ gclamp*`SOFTPLUS(V(VRECT, VSS) - vclamp, nclamp);
+        ishunt = gclamp*`SOFTPLUS(V(VRECT, VSS) - vclamp, nclamp);
+
+        I(VRECT, VSS) <+ ishunt;
+        I(LA, LB)     <+ coil_duty*kcoil*ishunt*tanh(V(LA, LB)/vsmooth);
     end
 endmodule
 

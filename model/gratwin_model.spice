@@ -9,6 +9,6 @@
 .subckt gratwin_model LA LB VRECT VOUT VREF VSS
 ndoubler    LA LB rect VSS           model_doubler
 vrect_meter rect VRECT 0
-nlimiter    VRECT VSS                model_limiter
+nlimiter    VRECT LA LB VSS          model_limiter
 nldo        VRECT VREF VOUT VSS      model_ldo
 .ends gratwin_model

@@ -1,14 +1,15 @@
 * ==============================================================================
-* limiter_run.sp  Limiter DC current against forced VRECT
+* limiter_run.sp  Limiter DC currents against forced VRECT
 * ==============================================================================
 
-* Only the shunt on VRECT is characterised. The coil-end shunts draw their
-* current through the source network, which this DC sweep does not have, so
-* their drains sit at VSS.
+* The coil ends are held at VRECT, the level at which a latched bridge holds
+* the high coil end, through their own meters. The sense half sees VRECT
+* alone, so the coil-end shunts leave the VRECT shunt's curve as it is, and
+* both currents come from one sweep.
 
 vforce  VRECT 0 1.5
-vla     LA    0     0
-vlb     LB    0     0
+vla     LA    VRECT 0
+vlb     LB    VRECT 0
 
 * reference behind 10 kohm
 vref_src vref_s 0 {vref}
@@ -18,13 +19,15 @@ xlim VRECT VREF LA LB 0 limiter
 
 .control
 dc vforce 1.2 2.0 0.002
-let ilim = -i(vforce)
+let icoil = -(i(vla) + i(vlb))
+let ilim  = -i(vforce) - icoil
 let n = length(ilim)
 let k = 0
 while k < n
   let v_k = v(VRECT)[k]
   let i_k = ilim[k]
-  echo "point = $&v_k $&i_k"
+  let c_k = icoil[k]
+  echo "point = $&v_k $&i_k $&c_k"
   let k = k + 1
 end
 .endc

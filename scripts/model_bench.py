@@ -148,7 +148,7 @@ def model_cards(params, prefix=""):
     doubler = {key: params.get(prefix + key, 0.0) for key in mp.DOUBLER_KEYS}
     params = dict(params, **doubler)
     names = {"model_doubler": ("gratwin_doubler", mp.DOUBLER_KEYS),
-             "model_limiter": ("gratwin_limiter", ("gclamp", "vclamp", "nclamp")),
+             "model_limiter": ("gratwin_limiter", mp.LIMITER_KEYS),
              "model_ldo": ("gratwin_ldo", ("voffset", "rout", "vdropout", "rdropout", "iq", "gq"))}
     cards = []
     for card, (module, keys) in names.items():
@@ -195,28 +195,41 @@ def core_point(output):
 
 
 def limiter_sweep(output):
-    voltages, currents = [], []
+    """VRECT, the VRECT shunt's current and the coil-end pair's current of
+    each point of the limiter's sweep."""
+    voltages, currents, coil_currents = [], [], []
     for line in output.splitlines():
         fields = line.split()
-        if len(fields) == 4 and fields[0] == "point" and fields[1] == "=":
-            voltages.append(float(fields[2]))
-            currents.append(float(fields[3]))
-    return voltages, currents
+        if fields[:2] != ["point", "="]:
+            continue
+        if len(fields) != 5:
+            raise mp.FitError(f"limiter sweep line not understood: {line.strip()!r}")
+        try:
+            voltage, current, coil = (float(field) for field in fields[2:])
+        except ValueError:
+            raise mp.FitError(f"limiter sweep line not understood: {line.strip()!r}") from None
+        voltages.append(voltage)
+        currents.append(current)
+        coil_currents.append(coil)
+    return voltages, currents, coil_currents
 
 
 def fit(outputs, vref):
     points = {name: core_point(outputs[name]) for name in CORE_RUNS}
     params = {"vref": vref}
 
-    # Each range gets the modes that its block runs show.
-    params.update(mp.range_params(
-        latched=[points["heavy_half"], points["heavy_high"]],
-        no_load=points["heavy_noload"], loaded=points["heavy_light"]))
+    # Each range gets the modes that its block runs show, and the heavy range
+    # the form that its loaded runs show.
+    params.update(mp.heavy_params(
+        loaded=[points["heavy_half"], points["heavy_high"]],
+        no_load=points["heavy_noload"], light=points["heavy_light"]))
     light = mp.range_params(latched=None, no_load=points["light_noload"],
                             loaded=points["light_load"])
     params.update({f"light_{key}": value for key, value in light.items()})
 
-    params.update(mp.limiter_params(*limiter_sweep(outputs["limiter"])))
+    voltages, currents, coil_currents = limiter_sweep(outputs["limiter"])
+    params.update(mp.limiter_params(voltages, currents))
+    params.update(mp.coil_params(currents, coil_currents))
     params.update(mp.ldo_params(mp.parse_figures(outputs["support"]), vref))
     return params, points
 

@@ -148,6 +148,36 @@ def range_params(latched, no_load, loaded):
     return params
 
 
+def bridge_form(loaded):
+    """The heavy range's form from its loaded points: latched when every
+    point lies under the latched bound, non-latching when every point lies
+    above it. A mix is no form the model has."""
+    if len(loaded) < 2:
+        raise FitError("the bridge form needs at least two loaded points")
+    above = [is_released(point) for point in loaded]
+    if all(above):
+        return "non_latching"
+    if not any(above):
+        return "latched"
+    raise FitError("the loaded points lie on both sides of the latched bound")
+
+
+def heavy_params(loaded, no_load, light):
+    """Doubler parameters of the heavy range in the form its loaded points
+    show. The latched form is fitted as range_params does. The non-latching
+    form is the released mode, an ideal ratio with a series resistance,
+    fitted through the two loaded points."""
+    form = bridge_form(loaded)
+    if form == "latched":
+        params = range_params(latched=loaded, no_load=no_load, loaded=light)
+        params["nonlatching"] = 0
+        return params
+    ordered = sorted(loaded, key=lambda point: _point(point)[0])
+    params = {"latched": 0, "released": 1, "nonlatching": 1}
+    params.update(released_params(ordered[0], ordered[-1]))
+    return params
+
+
 # ------------------------------------------------------------------------------
 # Limiter
 # ------------------------------------------------------------------------------
@@ -215,6 +245,37 @@ def limiter_params(voltages, currents, onset_a=1e-6, clamp_a=(10e-3, 30e-3)):
         else:
             low = middle
     return {"gclamp": float(gclamp), "vclamp": float(vclamp), "nclamp": float(math.sqrt(low * high))}
+
+
+LIMITER_KEYS = ("gclamp", "vclamp", "nclamp", "kcoil", "coil_duty")
+
+# A latched bridge holds each coil end high for half the period.
+LATCHED_DUTY = 0.5
+
+
+def coil_params(currents, coil_currents, duty=LATCHED_DUTY, clamp_a=(10e-3, 30e-3)):
+    """Ratio of the coil-end pair's DC current (both coil ends held at
+    VRECT) to the VRECT shunt's, by least squares through zero over the
+    points where the VRECT shunt carries between the two clamp currents.
+    Below the clamp the VRECT current also holds the fast path's 1.9 kohm,
+    which the coil-end pair does not carry."""
+    currents = np.asarray(currents, dtype=float)
+    coil_currents = np.asarray(coil_currents, dtype=float)
+    if currents.ndim != 1 or currents.shape != coil_currents.shape:
+        raise FitError("the coil-end sweep needs matching current lists")
+    if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(coil_currents))):
+        raise FitError("the coil-end sweep holds a value that is not finite")
+    duty = _finite("duty", duty)
+    if not 0 < duty <= 1:
+        raise FitError(f"the coil-end duty must lie in (0, 1], got {duty}")
+    window = (currents >= clamp_a[0]) & (currents <= clamp_a[1])
+    if window.sum() < 2:
+        raise FitError("the coil-end sweep has fewer than two points on the clamp")
+    ratio = float(np.dot(coil_currents[window], currents[window])
+                  / np.dot(currents[window], currents[window]))
+    if ratio < 0:
+        raise FitError(f"the coil-end shunts' ratio came out negative: {ratio}")
+    return {"kcoil": ratio, "coil_duty": duty}
 
 
 # ------------------------------------------------------------------------------

@@ -168,6 +168,37 @@ def test_range_params_picks_the_modes_that_the_runs_show():
         mp.range_params(None, latched_point(0.0, 40.0, 1e-4), latched_point(50e-6, 40.0, 1e-4))
 
 
+def test_bridge_form_from_the_loaded_points():
+    latched = [latched_point(0.5e-3, 40.0, 1e-4), latched_point(1.5e-3, 40.0, 1e-4)]
+    open_bridge = [released_point(0.5e-3, 0.05, 40.0, 1e-4), released_point(1.5e-3, 0.05, 40.0, 1e-4)]
+    assert mp.bridge_form(latched) == "latched"
+    assert mp.bridge_form(open_bridge) == "non_latching"
+    with pytest.raises(mp.FitError):
+        mp.bridge_form([latched[0], open_bridge[1]])
+    with pytest.raises(mp.FitError):
+        mp.bridge_form(latched[:1])
+
+
+def test_heavy_params_latched_form():
+    loaded = [latched_point(0.5e-3, 40.0, 1e-4), latched_point(1.5e-3, 40.0, 1e-4)]
+    params = mp.heavy_params(loaded, latched_point(0.0, 40.0, 1e-4), latched_point(50e-6, 40.0, 1e-4))
+    assert (params["nonlatching"], params["latched"], params["released"]) == (0, 1, 0)
+    assert params["rsc"] == pytest.approx(40.0, rel=1e-6)
+    assert params["gin"] == pytest.approx(1e-4, rel=1e-6)
+
+
+def test_heavy_params_non_latching_form_in_either_order():
+    loaded = [released_point(0.5e-3, 0.05, 40.0, 1e-4), released_point(1.5e-3, 0.05, 40.0, 1e-4)]
+    no_load = latched_point(0.0, 40.0, 1e-4)
+    for order in (loaded, loaded[::-1]):
+        params = mp.heavy_params(order, no_load, latched_point(50e-6, 40.0, 1e-4))
+        assert (params["nonlatching"], params["latched"], params["released"]) == (1, 0, 1)
+        assert params["vpk"] == pytest.approx(0.05, abs=1e-9)
+        assert params["rpk"] == pytest.approx(40.0, rel=1e-6)
+        assert params["gpk"] == pytest.approx(1e-4, rel=1e-6)
+        assert "rsc" not in params
+
+
 # ------------------------------------------------------------------------------
 # Limiter
 # ------------------------------------------------------------------------------
@@ -202,6 +233,50 @@ def test_limiter_fit_refuses_broken_sweeps():
         mp.limiter_params(voltages, spoiled)
     with pytest.raises(mp.FitError):
         mp.limiter_params(voltages, currents * 1e-6)
+
+
+def coil_sweep(ratio=3.9, fast_path_a=0.4e-3):
+    """VRECT current with the fast path's share below the clamp, and a
+    coil-end pair that carries ratio times the shunt device alone."""
+    voltages, shunt = limiter_sweep(0.1, 1.70, 0.002)
+    fast_path = fast_path_a * np.minimum(shunt / 1e-3, 1.0)
+    return shunt + fast_path, ratio * shunt
+
+
+def test_coil_fit_returns_known_ratio():
+    currents, coil_currents = coil_sweep(fast_path_a=0.0)
+    params = mp.coil_params(currents, coil_currents)
+    assert params["kcoil"] == pytest.approx(3.9, rel=1e-9)
+    assert params["coil_duty"] == 0.5
+
+
+def test_coil_fit_sees_little_of_the_fast_path():
+    params = mp.coil_params(*coil_sweep(ratio=2.0, fast_path_a=0.4e-3))
+    assert params["kcoil"] == pytest.approx(2.0, rel=0.05)
+
+
+def test_coil_fit_is_independent_of_order():
+    currents, coil_currents = coil_sweep()
+    forward = mp.coil_params(currents, coil_currents)
+    backward = mp.coil_params(currents[::-1], coil_currents[::-1])
+    assert forward == pytest.approx(backward, rel=1e-12)
+
+
+def test_coil_fit_refuses_broken_sweeps():
+    currents, coil_currents = coil_sweep()
+    with pytest.raises(mp.FitError):
+        mp.coil_params(currents, coil_currents[:-1])
+    spoiled = coil_currents.copy()
+    spoiled[5] = float("inf")
+    with pytest.raises(mp.FitError):
+        mp.coil_params(currents, spoiled)
+    with pytest.raises(mp.FitError):
+        mp.coil_params(currents * 1e-3, coil_currents * 1e-3)
+    with pytest.raises(mp.FitError):
+        mp.coil_params(currents, -coil_currents)
+    for duty in (0.0, 1.5, "half"):
+        with pytest.raises(mp.FitError):
+            mp.coil_params(currents, coil_currents, duty=duty)
 
 
 # ------------------------------------------------------------------------------
@@ -264,3 +339,26 @@ def test_released_loss_comes_from_the_loaded_point():
     no_load = released_point(0.0, 0.22, 1400.0, 3e-5)
     loaded = released_point(70e-6, 0.22, 1400.0, 1.5e-5)
     assert mp.released_params(no_load, loaded)["gpk"] == pytest.approx(1.5e-5, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Unsettled core runs
+# ------------------------------------------------------------------------------
+
+def test_unsettled_start_reads_drift_and_level():
+    text = ("vrect = 1.2\nerror: VRECT has not settled, drift -7.5 mV from 1.2512 V\n"
+            "error: a measure failed, so no figure is printed\n")
+    assert mp.unsettled_start(text) == pytest.approx((-7.5, 1.2512))
+    assert mp.unsettled_start("efficiency_pct = 83.6\ndrift_mv = 0.1\n") is None
+
+
+@pytest.mark.parametrize("text", [
+    "error: VRECT has not settled, drift nan mV from 1.25 V\n",
+    "error: VRECT has not settled, drift 7 mV from -1.25 V\n",
+    "error: VRECT has not settled, drift 7 mV from 1.25 V\n"
+    "error: VRECT has not settled, drift 8 mV from 1.26 V\n",
+])
+def test_unsettled_start_refuses_garbled(text):
+    with pytest.raises(mp.FitError):
+        mp.unsettled_start(text)
+
