@@ -252,6 +252,11 @@ LIMITER_KEYS = ("gclamp", "vclamp", "nclamp", "kcoil", "coil_duty")
 # A latched bridge holds each coil end high for half the period.
 LATCHED_DUTY = 0.5
 
+# Below the clamp the coil-end pair may carry at most this much more than the
+# fitted ratio of the VRECT shunt's current, and the floor besides.
+COIL_SPREAD = 1.5
+COIL_FLOOR_A = 1e-6
+
 
 def coil_params(currents, coil_currents, duty=LATCHED_DUTY, clamp_a=(10e-3, 30e-3)):
     """Ratio of the coil-end pair's DC current (both coil ends held at
@@ -275,6 +280,15 @@ def coil_params(currents, coil_currents, duty=LATCHED_DUTY, clamp_a=(10e-3, 30e-
                   / np.dot(currents[window], currents[window]))
     if ratio < 0:
         raise FitError(f"the coil-end shunts' ratio came out negative: {ratio}")
+
+    # The model draws the coil-end current in proportion to the VRECT shunt's,
+    # so a pair that conducts on its own below the clamp is outside it.
+    below = currents < clamp_a[0]
+    excess = coil_currents[below] - (COIL_SPREAD * ratio * currents[below] + COIL_FLOOR_A)
+    if np.any(excess > 0):
+        worst = int(np.argmax(excess))
+        raise FitError(f"the coil-end shunts carry {coil_currents[below][worst]:.3g} A below the "
+                       f"clamp, where the VRECT shunt carries {currents[below][worst]:.3g} A")
     return {"kcoil": ratio, "coil_duty": duty}
 
 

@@ -274,6 +274,10 @@ def test_coil_fit_refuses_broken_sweeps():
         mp.coil_params(currents * 1e-3, coil_currents * 1e-3)
     with pytest.raises(mp.FitError):
         mp.coil_params(currents, -coil_currents)
+    spoiled = coil_currents.copy()
+    spoiled[0] = 0.3
+    with pytest.raises(mp.FitError):
+        mp.coil_params(currents, spoiled)
     for duty in (0.0, 1.5, "half"):
         with pytest.raises(mp.FitError):
             mp.coil_params(currents, coil_currents, duty=duty)
