@@ -190,15 +190,18 @@ Magic's full rules, matches its schematic in netgen LVS, and meets
 core_efficiency at every corner after extraction. The averaged model
 (model/gratwin.va) takes its parameters from block runs at each corner and
 agrees with the transistors (extracted core) on heavy-range efficiency within
-0.32 points in the model bench of the CI run on 10ac82b (doc/notes/model.md). The datasheet is doc/datasheet.md.
+0.32 points in the model bench of the CI run on 10ac82b (doc/notes/model.md).
+With the limiter's coil-end shunts in it, the model is within 2.7 points of
+the transistor points at 1.3 and 2.0 V per side (tt, doc/sweeps/model_error.csv
+from scripts/model_sweep.py on 5c564e7). The datasheet is doc/datasheet.md.
 
 Three faults are planted, each a patch that signoff applies to a copy: one
 heavy PMOS finger group of the layout wired to the wrong coil end (caught by
 LVS), the limiter's fast shunt device made a low-threshold one (caught by
-limiter_leakage at ff_hot), and the limiter's coil-end shunts given
-cross-coupled gates, which the model's block runs cannot see (caught by
-model_agreement). In the CI run on 10ac82b the fault check of the front end
-took 92 s beside its whole run. Run alone (`signoff run
+limiter_leakage at ff_hot), and the top cell's wire load on LB entered as
+22 pF, which the model's block runs do not see (caught by model_agreement).
+In the CI run on 10ac82b, with an earlier model fault, the fault check of the
+front end took 92 s beside its whole run. Run alone (`signoff run
 signoff/gratwin.toml --only faults`) it first reruns every row on a clean copy,
 which took 58 minutes on two processes.
 

@@ -147,9 +147,9 @@ The start-up from field-on at 0.85 V per side with no load, in the light range a
 
 ## 7 Averaged model
 
-model/gratwin.va is the averaged front end for system simulation, compiled by OpenVAF (`make model`). The doubler is the equivalent circuit of the cross-coupled converter (A Cross-Coupled Type AC-DC Converter for Remote Power Feeding to a RFID Tag, section 3.1): an ideal 1:2 ratio from the per-side amplitude to VRECT, a series resistance on the output and a loss conductance across the input. The input is the square wave that the latched bridge puts on the coil ends, so the source is represented by pi/4 of its open-circuit amplitude behind 25 ohm on each side, and the ratio absorbs no factor of pi/4. In the light range the bridge releases the coil ends, and the model then follows the peak of the coil voltage less a fitted drop. The limiter is its DC current against VRECT, and the LDO its offset, output resistance and dropout. The model's design and its fits are described in doc/notes/model.md.
+model/gratwin.va is the averaged front end for system simulation, compiled by OpenVAF (`make model`). The doubler is the equivalent circuit of the cross-coupled converter (A Cross-Coupled Type AC-DC Converter for Remote Power Feeding to a RFID Tag, section 3.1): an ideal 1:2 ratio from the per-side amplitude to VRECT, a series resistance on the output and a loss conductance across the input. The input is the square wave that the latched bridge puts on the coil ends, so the source is represented by pi/4 of its open-circuit amplitude behind 25 ohm on each side, and the ratio absorbs no factor of pi/4. In the light range the bridge releases the coil ends, and the model then follows the peak of the coil voltage less a fitted drop. The heavy range is modelled as latched or, once its block runs show a bridge that no longer latches, as an ideal ratio with a series resistance. The limiter is its DC current against VRECT, with the coil-end shunts drawing a fixed multiple of that current across the coil ends, and the LDO its offset, output resistance and dropout. The model's design and its fits are described in doc/notes/model.md.
 
-Every parameter comes from block runs at the same corner, made by the model testbench itself (bench model, `python3 scripts/model_bench.py`): the doubler core alone at 0.5 and 1.5 mA in the heavy range and at no load and 70 uA in the light range, the limiter with VRECT swept, and the LDO and the blocks that load VRECT with VRECT forced. The testbench then runs the model and the whole front end (top cell, extracted core) at 0.85 V per side, 1 mA and the heavy range. The table below gives the comparison of the runs `signoff sim signoff/gratwin.toml model --corner C`, which the whole run of section 4 repeated to the last digit (0.319 points at ss_cold, its worst).
+Every parameter comes from block runs at the same corner, made by the model testbench itself (bench model, `python3 scripts/model_bench.py`): the doubler core alone at 0.5 and 1.5 mA in the heavy range and at no load and 70 uA in the light range, the limiter with VRECT swept and the coil ends held at VRECT, and the LDO and the blocks that load VRECT with VRECT forced. The testbench then runs the model and the whole front end (top cell, extracted core) at 0.85 V per side, 1 mA and the heavy range. The table below gives the comparison of the whole run of section 4 (commit 10ac82b, before the coil-end shunts were modelled). At 0.85 V per side the limiter does not clamp, and the runs `signoff sim signoff/gratwin.toml model --corner C` on commit 5c564e7, with the coil-end shunts in the model, gave 0.017, 0.319 and 0.166 points at tt, ss_cold and ff_hot.
 
 | Corner | Efficiency, transistors (%) | Efficiency, model (%) | Error (points) | VRECT, transistors (V) | VRECT, model (V) |
 |---|---|---|---|---|---|
@@ -157,7 +157,7 @@ Every parameter comes from block runs at the same corner, made by the model test
 | ss_cold | 88.606 | 88.287 | 0.319 | 1.2386 | 1.2384 |
 | ff_hot | 81.788 | 81.620 | 0.168 | 1.2151 | 1.2183 |
 
-The model holds for the latched heavy range and for the released light range from no load to 50 uA at 0.85 V per side. It has no ripple and no start-up, and it leaves out the limiter's coil-end shunts and its leakage below onset, so wherever the limiter clamps its efficiency is a figure of the doubler and the VRECT shunt alone. The table below gives the model's error against the transistor points of section 6, from doc/sweeps/model_error.csv (`make sweeps`, model against the extracted core).
+The model holds for the latched heavy range and for the released light range from no load to 50 uA at 0.85 V per side, and for the clamped heavy range at 1.3 and 2.0 V per side at tt. It has no ripple and no start-up, and it leaves out the limiter's leakage below onset. The table below gives the model's error against the transistor points of section 6, from doc/sweeps/model_error.csv (`build/venv/bin/python scripts/model_sweep.py` on commit 5c564e7, model against the extracted core of commit 535cbe0).
 
 | Range, field | Load | Error (points) | Note |
 |---|---|---|---|
@@ -165,9 +165,10 @@ The model holds for the latched heavy range and for the released light range fro
 | heavy, 0.85 V | 0 to 0.25 mA | 1.7 to 8.2 | model high, because the latch's circulating loss does not fall with the load as a conductance does |
 | light, 0.85 V | 20 to 50 uA | 0.2 to 6.0 | within 5 points at 50 uA, 3.0 to 6.0 at 20 uA |
 | light, 0.85 V | 5 uA | 5.6 to 11.2 | model high |
-| heavy, 1.3 and 2.0 V | 0 and 1 mA | 39.6 to 57.9 | outside the model: the limiter's coil-end shunts take the clamp current |
+| heavy, 1.3 V (tt) | 0 and 1 mA | 2.7 and 0.9 | within 5 points |
+| heavy, 2.0 V (tt) | 0 and 1 mA | 1.3 and 1.5 | within 5 points |
 
-The model therefore serves load-against-field sweeps only where the limiter does not clamp (VRECT below about 1.65 V) and at loads near each range's limit. doc/sweeps/model_sweep.csv holds the whole sweep at the three corners.
+The model therefore serves load-against-field sweeps at loads near each range's limit, and in the clamped heavy range at tt. Above 0.85 V per side there are transistor points at tt only and none at 1.0 or 1.6 V, so the model is not compared there or at the other corners. doc/sweeps/model_sweep.csv holds the whole sweep at the three corners.
 
 ## 8 Layout
 

@@ -81,7 +81,7 @@ Magic extracts one device a finger, 360 against the schematic's 20. Every timing
 | Magic, one device a finger | 360 | final | 212.5 | 212.8 | 83.57 | 5 |
 | Merged fingers | 20 | final | 47.7 | 47.9 | 83.59 | 4 to 5 |
 
-The first layout had the earlier light PMOS pair (4 fingers at L 0.15 um) and 1.5 um buses. The per-finger netlist runs 5.2 to 5.6 times as long as the schematic (11.5 times beside a run of the core configuration), and the merged one 1.17 times, with the efficiency within 0.02 points of the per-finger figure. The whole run of both configurations on the final layout, with the merged netlist in the front end, took 1312 s for `signoff run signoff/gratwin.toml` and 393 s for `signoff run signoff/doubler.toml` (28.4 minutes), on the shared machine at a load average of 10 to 12 on 8 cores. The core configuration took 342 s when run again after the core bench's last change (a closer start and a 2 mV settling limit in the light range).
+The first layout had the earlier light PMOS pair (4 fingers at L 0.15 um) and 1.5 um buses. The per-finger netlist runs 5.2 to 5.6 times as long as the schematic (11.5 times beside a run of the core configuration), and the merged one 1.17 times, with the efficiency within 0.02 points of the per-finger figure. The whole run of both configurations on the final layout, with the merged netlist in the front end, took 1312 s for `signoff run signoff/gratwin.toml` and 393 s for `signoff run signoff/doubler.toml` (28.4 minutes), on the shared machine at a load average of 10 to 12 on 8 cores. The core configuration took 342 s when run again after the core bench's last change (a closer start and a 2 mV settling limit in the light range). After the core bench gained its load, run length, start and wire-load parameters for the model's doubler runs (defaults as before, no coil-end wire load), `signoff run signoff/doubler.toml -j 1` on commit ce1c2a2 passed with the same worst figures, 81.643% in the heavy range and 63.19% in the light range at ff_hot (extracted core), and its simulations took 1278 s on one process.
 
 The per-finger netlist is more than 2.5 times slower than the schematic, so `make merged` runs scripts/merge_fingers.py on Magic's netlist. It merges fingers that share model, gate, bulk, length and drain and source nets into one device with summed width, finger count, areas and perimeters, and keeps every capacitor. The doubler's cell in signoff/gratwin.toml points its `extracted =` at the result (build/extracted/doubler_merged.spice), which signoff matches against the schematic. The core configuration keeps Magic's own netlist. The merge is tested by tests/test_merge_fingers.py, which `make merged` runs first.
 
