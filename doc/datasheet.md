@@ -200,3 +200,6 @@ The cases below were found outside the rows. Each stays open in signoff/pending 
 | LDO at light load | Output impedance 1.8 kohm at 1 MHz with no load, rejection 1 to 17 dB at 1 MHz | Schematic |
 | Field step while the limiter is idle | 3.03 to 3.08 V across the coil ends after a step from 0.85 to 2.0 V with a 1 ns rise, 4 us after field-on | Schematic, one unsettled run |
 | Level shifter with VOUT low | SEL stays high if VOUT falls below 0.6 V while RST_N stays released | Schematic |
+| Model above 0.85 V per side | Compared at 1.3 and 2.0 V per side at tt only, within 2.7 points there | Model against the extracted core |
+| Model at light load | 5.6 to 11.2 points high at 5 uA (light range), 6.1 to 8.2 points at 0.1 to 0.25 mA (heavy range) | Model against the extracted core |
+| Model of a non-latching heavy range | Tested on made-up points only | Model |
