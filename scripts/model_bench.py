@@ -98,13 +98,17 @@ def core_deck(name, run, vstart):
                 includes=[ROOT / "benches" / "field.inc"])
 
 
+def inlined(path):
+    """Text of a deck with its .include lines replaced by the files they
+    name, so that the deck runs from any folder."""
+    return re.sub(r"^\.include\s+(\S+)[ \t]*$", lambda m: inlined(ROOT / m.group(1)),
+                  path.read_text(), flags=re.MULTILINE)
+
+
 def transistor_deck():
     """The heavy testbench itself, so that efficiency is measured exactly as
     it measures it."""
-    text = (ROOT / "benches" / "heavy.sp").read_text()
-    title, _, body = text.partition("\n")
-    body = re.sub(r"^\.include\s+(\S+)", lambda m: f".include {ROOT / m.group(1)}", body,
-                  flags=re.MULTILINE)
+    title, _, body = inlined(ROOT / "benches" / "heavy.sp").partition("\n")
     return deck(f"model bench: transistors, {title.strip()}", dict(amp=AMP, heavy=1), body)
 
 
