@@ -3,15 +3,16 @@ limiter_carrier: limiter loop margin at the carrier by tone injection
 * limiter_carrier.sp  Limiter loop margin through the field and bridge
 * ==============================================================================
 
-* The front end below is circuits/gratwin.spice with one change: the limiter
-* is placed as its two halves, and the supply of the sense half (divider,
-* amplifier and fast device) is fed from VRECT through the injection source.
-* Keep it equal to the top cell in every other line.
+* The front end is the top cell itself. The limiter's sense half (divider,
+* amplifier and fast device) takes VRECT through its own 0 V source, which
+* the control section turns into the injection source by giving it a
+* piecewise-linear waveform of the tones.
 *
 * The source sits where the impedance towards VRECT (the 1 nF, 59 ohm at the
 * lowest tone and 1 ohm at the highest) is well below the impedance into the
 * sense half (a few hundred ohm, estimated), so -V(VRECT)/V(SENSE) at a tone
-* is the loop gain. Nine tones run together.
+* is the loop gain, SENSE being the sense half's supply. Nine tones run
+* together.
 * Each is an integer number of cycles in a window of 30 carrier periods, and
 * no tone lies on another's carrier sideband (bins differ modulo 30 and are not
 * mirrors), so each tone's Fourier integral over a Hann window sees only that
@@ -20,56 +21,34 @@ limiter_carrier: limiter loop margin at the carrier by tone injection
 * The crossover is interpolated in log frequency between the two tones around
 * the last fall of the magnitude through 1.
 
+.include circuits/gratwin.spice
 .include benches/field.inc
 .include benches/tag.inc
-
-* ------------------------------------------------------------------------------
-* Front end, limiter sense supply opened
-* ------------------------------------------------------------------------------
-.subckt gratwin_opened LA LB VRECT VOUT VREF RANGE RST_N VSS SENSE
-
-xdoubler  LA LB rect SEL SEL_B VSS doubler
-xrange    RANGE RST_N VOUT VRECT SEL SEL_B VSS range_shift
-vrect_meter rect VRECT 0
-
-xstorage  VRECT VSS storage
-xsense    SENSE VREF gate VSS limiter_sense
-xshunt    VRECT gate LA LB VSS limiter_shunt
-
-xpor      VRECT VREF VOUT IBP DROP RST_N VSS por
-xldo      VRECT VREF IBA VOUT DROP VSS ldo
-xvout_cap VOUT VSS vout_cap
-xbias     VRECT VREF IBP IBA VSS bias
-
-cw_la    LA    VSS 1p
-cw_lb    LB    VSS 1p
-cw_vout  VOUT  VSS 0.2p
-cw_rst   RST_N VSS 20f
-cw_range RANGE VSS 20f
-
-.ends gratwin_opened
 
 * ------------------------------------------------------------------------------
 * Field points and windows
 * ------------------------------------------------------------------------------
 * The heavy range waits for reset release, which comes at about 12 us at
 * ss_cold.
-.param amp_onset  = 1.3
-.param amp_full   = 2.0
-.param carrier    = 13.56e6
-.param window     = {30/carrier}
-.param onset_from = {4u + 9.5u*heavy}
-.param full_ramp  = {onset_from + window + 0.1u}
-.param full_from  = {full_ramp + 3.2u}
-.param stop_at    = {full_from + window + 10n}
-.param tone_amp   = 2m
+.param amp_onset   = 1.3
+.param amp_full    = 2.0
+.param carrier     = 13.56e6
+.param window      = {30/carrier}
+.param onset_from  = {4u + 9.5u*heavy}
+.param full_ramp   = {onset_from + window + 0.1u}
+.param full_from   = {full_ramp + 3.2u}
+.param stop_at     = {full_from + window + 10n}
+.param tone_amp    = 2m
+.param inject_step = 1n
 
-.csparam in_heavy   = {heavy}
-.csparam onset_from = {onset_from}
-.csparam full_from  = {full_from}
-.csparam window     = {window}
-.csparam carrier    = {carrier}
-.csparam stop_at    = {stop_at}
+.csparam in_heavy    = {heavy}
+.csparam onset_from  = {onset_from}
+.csparam full_from   = {full_from}
+.csparam window      = {window}
+.csparam carrier     = {carrier}
+.csparam stop_at     = {stop_at}
+.csparam tone_amp    = {tone_amp}
+.csparam inject_step = {inject_step}
 
 * ------------------------------------------------------------------------------
 * Bench
@@ -79,23 +58,35 @@ rvref    vref_s VREF 10k
 
 xfield LA LB 0 field amp={amp_onset} ton=0 trise=1u amp2={amp_full} tstep={full_ramp} tstep_rise=1u
 
-xtop LA LB VRECT VOUT VREF RANGE RST_N 0 SENSE gratwin_opened
+xtop LA LB VRECT VOUT VREF RANGE RST_N 0 gratwin
 xtag VOUT RANGE RST_N 0 tag follow=0 heavy={heavy} iload=0
 
-* tone bins of carrier/30: 6 18 39 68 109 163 226 290 353
-binj SENSE VRECT v = 'tone_amp*(sin(2*pi*6*carrier/30*time) + sin(2*pi*18*carrier/30*time)
-+                  + sin(2*pi*39*carrier/30*time)  + sin(2*pi*68*carrier/30*time)
-+                  + sin(2*pi*109*carrier/30*time) + sin(2*pi*163*carrier/30*time)
-+                  + sin(2*pi*226*carrier/30*time) + sin(2*pi*290*carrier/30*time)
-+                  + sin(2*pi*353*carrier/30*time))'
-
-* An unpowered limiter makes the sign-off netlist the cell that holds both
-* halves. All its pins are grounded, so it carries no current.
-xunused 0 0 0 0 0 limiter
-
-.save v(VRECT) v(SENSE) v(RST_N) v(xtop.sel) i(v.xtop.vrect_meter)
+.save v(VRECT) v(xtop.xlimiter.sense_supply) v(RST_N) v(xtop.sel) i(v.xtop.vrect_meter)
 
 .control
+
+* ------------------------------------------------------------------------------
+* Injection
+* ------------------------------------------------------------------------------
+* tone bins of carrier/30: 6 18 39 68 109 163 226 290 353. The sense supply
+* sits at VRECT less the source's voltage, so the tones go in negated. Points
+* every inject_step, about six a period of the highest tone.
+let n_points = floor(stop_at/inject_step) + 2
+let index    = vector(2*n_points)
+let point_no = floor(index/2)
+let is_value = index - 2*point_no
+let t_point  = point_no*inject_step
+let f_bin    = carrier/30
+compose inject_bins values 6 18 39 68 109 163 226 290 353
+let injection = 0*t_point
+let i = 0
+while i < length(inject_bins)
+  let injection = injection - tone_amp*sin(2*pi*inject_bins[i]*f_bin*t_point)
+  let i = i + 1
+end
+let waveform = t_point*(1 - is_value) + injection*is_value
+alter @v.xtop.xlimiter.vsense_supply[pwl] = waveform
+
 tran 0.5n $&stop_at 0 0.5n
 
 * ------------------------------------------------------------------------------
@@ -150,8 +141,8 @@ while point < 2 & range_ok > 0.5
     let f = bins[i]*carrier/30
     let c = hann*cos(2*pi*f*time)
     let s = hann*sin(2*pi*f*time)
-    let xc = v(SENSE)*c
-    let xs = v(SENSE)*s
+    let xc = v(xtop.xlimiter.sense_supply)*c
+    let xs = v(xtop.xlimiter.sense_supply)*s
     let yc = v(VRECT)*c
     let ys = v(VRECT)*s
     meas tran x_re integ xc from=$&t_from to=$&t_to

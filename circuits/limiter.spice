@@ -83,6 +83,11 @@ rw_shunt VRECT shunt 0.2  $ drain strap, estimated
 .ends limiter_shunt
 
 .subckt limiter VRECT VREF LA LB VSS
-xsense VRECT VREF gate VSS limiter_sense
+
+* The sense half takes its supply through a 0 V source of its own, so that a
+* testbench can inject in series with the loop while the top cell is whole.
+vsense_supply VRECT sense_supply 0
+xsense sense_supply VREF gate VSS limiter_sense
 xshunt VRECT gate LA LB VSS limiter_shunt
+
 .ends limiter

@@ -133,3 +133,63 @@ starts at the clamp's set point (1.71 V) above 1.1 V per side, and a run whose
 VRECT moves by more than 10 mV between its last two windows is an error. The
 overshoot itself comes from a start that no field produces (a reader's field
 rises over about 1 us, from zero), so it is listed and not judged by a row.
+
+## 12 Efficiency testbenches started unsettled
+
+The heavy, light and points testbenches held VRECT and VOUT with `.ic` in
+the operating point and ramped the load in from 0.2 us. Holding VOUT opens
+the LDO's loop, so the pass gate started wherever the solver left it. On the
+extracted core with 30 mismatch samples at tt, 11 samples gave no figure,
+because the load ramp pulled VOUT to 1.07 V at 0.36 us and the POR's VOUT
+brown-out detector (1.12 V) asserted reset. The same start gave no figure at
+fs and -40 C.
+
+The three testbenches now share one body, benches/efficiency.inc, and set
+only the load, the starting VRECT and the run length. The operating point
+holds VRECT near its loaded level (1.24 V in the heavy range, 1.37 V in the
+light range) and leaves VOUT free, so the LDO's loop is closed and the tag's
+load is present from t = 0. A first try with only that change failed in two
+ways. The bridge took its symmetric state with all four switches on, which
+discharged VRECT by 0.2 V within 50 ns, and with VRECT inside the POR's
+hysteresis band the solver either failed or found reset asserted. Four
+latches are therefore pinned by `.ic` in the state that the run measures, as
+listed in the following table.
+
+| Latch | Pinned node | Found without the pin |
+|---|---|---|
+| Bridge | LB at VRECT, LA at 0 | symmetric state, crowbar current |
+| POR comparator | comp_b at 0 | reset asserted, or no operating point |
+| POR release delay | timer at VRECT | no operating point |
+| Tag release timer | arm at 2 V | no operating point in sample 10 at tt, then a transient start |
+
+A run without an operating point falls back to a transient start and finds
+VRECT near 0.53 V. Such a start, and any other unsettled one, is now an
+error with no figure: RST_N below VOUT/2 or SEL out of the requested range
+at any time, VOUT outside 1.2 V +/- 40 mV after 0.25 us, or VRECT moving by
+more than 10 mV between the last two windows of 20 periods. Until the tuned
+coil has built up its current, at about 0.2 us, the storage carries the
+load alone, and VOUT dips to vout_start_min, which the testbench prints.
+LB starts high because the first half-cycle of the field then flips the
+bridge with the least disturbance. With LA high the dip reached 1.118 V at
+tt. An envelope rise of 0.1 us gave a shallower dip than 50 ns or 0.2 us.
+
+With `signoff sim signoff/gratwin.toml heavy --corner tt --at amp=0.85 --at
+heavy=1 --samples 30 -j 2` (extracted core, worktree state of the commit
+that added this section) every sample gave a figure. Efficiency was 83.594
+to 83.730 % (sigma 0.037 points), VRECT 1.2322 to 1.2327 V and
+vout_start_min 1.128 to 1.146 V, with RST_N high throughout. The figures at
+the corners are those of the heavy, light and points rows in the whole run
+that the README names.
+
+## 13 Carrier testbench on a copy of the top cell
+
+benches/limiter_carrier.sp carried its own copy of the top cell, with the
+limiter placed as its two halves so that the injection source could sit in
+the sense half's supply. The copy had to be kept equal to
+circuits/gratwin.spice by hand. The limiter now feeds its sense half through
+a 0 V source of its own (vsense_supply, net sense_supply), and the testbench
+places the top cell itself and gives that source the tones as a
+piecewise-linear waveform, written in the control section at one point a
+nanosecond. With `signoff sim signoff/gratwin.toml limiter_carrier --corner
+tt -j 2` (extracted core) the phase margin was 57.54 deg in the heavy range
+and 60.53 deg in the light range, against the row's 45 deg, in 2 minutes.
