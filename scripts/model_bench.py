@@ -135,11 +135,18 @@ def core_deck(name, run, vstart):
     return deck(f"model bench: {name}, {title}", dict(amp=AMP, heavy=run["heavy"]), body)
 
 
+def inlined(path):
+    """Text of a deck with its .include lines replaced by the files they
+    name, so that the deck runs from any folder."""
+    return re.sub(r"^\.include\s+(\S+)[ \t]*$", lambda m: inlined(ROOT / m.group(1)),
+                  path.read_text(), flags=re.MULTILINE)
+
+
 def transistor_deck():
     """The heavy testbench itself, so that efficiency is measured exactly as
     it measures it."""
-    title, body = bench_body(ROOT / "benches" / "heavy.sp")
-    return deck(f"model bench: transistors, {title}", dict(amp=AMP, heavy=1), body)
+    title, _, body = inlined(ROOT / "benches" / "heavy.sp").partition("\n")
+    return deck(f"model bench: transistors, {title.strip()}", dict(amp=AMP, heavy=1), body)
 
 
 def model_cards(params, prefix=""):
