@@ -13,7 +13,7 @@ MERGED  := build/extracted/doubler_merged.spice
 PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 .PHONY: setup layout merged model plot frontend bench test pending lock clean
-.PHONY: sweeps points por_mismatch startup_wave model_sweep plots
+.PHONY: sweeps points por_mismatch por_100 startup_wave model_sweep plots
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -97,6 +97,10 @@ points: $(STAMP) merged
 por_mismatch: $(STAMP)
 	signoff sim $(CONFIG) por --corner tt,ss_cold,ff_hot --samples 30 -j 2
 	$(VENV)/bin/python scripts/datasheet_plots.py por-collect
+
+# 100 samples at another seed than the rows', about 8 minutes on two cores
+por_100: $(STAMP)
+	$(VENV)/bin/python scripts/por_margins.py
 
 startup_wave: $(STAMP) merged
 	signoff sim $(CONFIG) startup --corner tt --at amp=0.85 --at heavy=0 -j 1

@@ -13,7 +13,7 @@ The architecture was reviewed before any circuit was designed, by working
 concrete cases through the plan with arithmetic and square-law transients of
 the bridge. A second review of the plan added the cases of section 2. Each
 finding below gives the failing case, its severity, the fix and the bench or
-run that covers it. Section 4 gives the state of each in the whole
+run that covers it. Section 6 gives the state of each in the whole
 sign-off run that the README names.
 
 .. list-table:: Findings of the first review
@@ -282,7 +282,96 @@ same order.
      - heavy and light benches (efficiency_carrier_pct, carrier_power_uw,
        third_power_uw); datasheet, section 5.
 
-4. Changes to the architecture
+4. Review of the drawn core and of the active heavy range
+---------------------------------------------------------
+
+The drawn core and the plan for an active heavy range were reviewed after the
+core had landed. Rows 28 to 34 below are the findings that the design review
+numbers 23 to 29, in the same order. The active heavy range did not land:
+neither variant of its fourth rect_voltage attempt held at every corner (one
+collapsed to 0.80 V at ss_cold, the other put the coil end 0.64 to 0.66 V
+above VRECT at ss_cold and ff_hot), so the tree keeps the latched gating, and
+the rows that only the active range would have brought are listed as not
+built in signoff/pending.
+
+.. list-table:: Findings on the drawn core and the active heavy range
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The heavy bench under 30 mismatch samples at tt on the extracted core
+       gave no figure in 11 samples: the LDO's gate started undefined, the
+       load ramp pulled VOUT to 1.07 V and the brown-out detector asserted
+       reset.
+     - Serious
+     - The heavy, light and points testbenches share one body that starts
+       settled, with the LDO's loop closed and the load present from t = 0,
+       the bridge, POR and tag latches pinned, and an unsettled start an
+       error.
+     - heavy bench (own rows heavy_mismatch and heavy_mismatch_sigma, 30
+       samples at tt, extracted core); benches note, section 12.
+   * - 29
+     - The POR's release is centred 2.8 mV above its lower limit over the
+       row's 30 samples, and 100 samples at seed 4242 put one sample under
+       it.
+     - Serious
+     - Open. Recentring needs the active range's headroom, which did not
+       land; on the latched trough the falling threshold and the release
+       cannot both keep their margins. The POR is unchanged.
+     - ``make por_100`` (100 samples at seed 4242, outside CI), recorded
+       in the POR note, section 5; pending row por_recentring.
+   * - 30
+     - A comparator that turns a heavy PMOS on at the crossing is late, and
+       one that turns it off early fires again.
+     - Serious
+     - Built as attempt 4 of rect_voltage in two variants (turn-on from the
+       opposite coil end, and from the PMOS's own comparator), with a latch
+       that holds the PMOS off until the other side commutes. Neither held
+       every corner; the tree keeps the latched gating.
+     - rect_voltage attempt 4 and its files; rectifier note (failures of
+       the active heavy range).
+   * - 31
+     - A non-latching bridge droops more on a load step, which the LDO's
+       rejection near 1 MHz does not cover.
+     - Serious
+     - Not needed in the tree, whose bridge still latches. The regulation,
+       step_low, step_high and reset_held rows were rerun at fs and -40 C.
+     - regulation bench at every corner in the whole run; the crossing run
+       at fs_cold in the crossings note, section 4.
+   * - 32
+     - The comparators' gate drive at no load passes the quiescent limit,
+       and the quiescent bench, with no carrier, would not see it.
+     - Serious
+     - Measured in attempt 4 (23 uA a side at 1.2 pF, 80 uA at 4.2 pF); no
+       comparator is in the tree, so the row with the carrier on is not
+       built.
+     - rect_voltage attempt 4, section on gate drive; pending row
+       active_range_rows.
+   * - 33
+     - A recentred POR still cannot carry the field-loss reset.
+     - Serious
+     - Attempt 4 of field_loss raised the VOUT detector's bias while SEL is
+       high. Its response at 1 V/us was 12.9 to 15.6 ns, and field_loss rose
+       by 24 to 28 mV but stayed unmet at tt and ff_hot, since the latched
+       bridge makes VOUT fall at 2.5 to 2.8 V/us.
+     - field_loss attempt 4 and its files; field_loss bench (row
+       field_loss, printed unmet).
+   * - 34
+     - rect_voltage's out-of-reach record rests on the latch's bound, which
+       a non-latching bridge removes.
+     - Serious
+     - The lock no longer carries out_of_reach, and the row is binding.
+       Attempt 4 holds the analysis of the non-latching bridge (the bound of
+       immediate commutation, and the one-way bridge against switch
+       resistance) with the active range's figures.
+     - heavy bench (rect_voltage, printed unmet); rect_voltage attempt 4.
+
+5. Changes to the architecture
 ------------------------------
 
 The fixes above changed the architecture in the places below. Each change
@@ -317,7 +406,7 @@ was checked by the runs named in its row, not by a separate review.
      - One device a finger made the heavy bench about five times slower
        (row 26).
 
-5. Status
+6. Status
 ---------
 
 The state of every row is the results table of the README, from the whole

@@ -150,9 +150,11 @@ One bench at one corner, while designing, and the layout with its plot:
     make bench BENCH=heavy CORNER=ss_cold
     make layout plot
 
-Runs at the crossed corners, outside CI:
+Runs at the crossed corners, and the POR's 100 mismatch samples at a seed
+of their own, outside CI:
 
     signoff sim scripts/crossings.toml light --corner fs_hot
+    make por_100
 
 The averaged model (build/model/gratwin.osdi, compiled by OpenVAF), its
 sweeps over load and field with the transistor points beside them (outside CI,
@@ -206,9 +208,36 @@ signoff/gratwin.toml --only faults`) it first reruns every row on a clean copy,
 which took 58 minutes on two processes.
 
 The rectified node at 0.85 V per side and 1 mA stays under the specification's
-1.40 V, which a latching bridge cannot reach behind the bench's source; the
-locked row carries out_of_reach and is printed unmet. The coil-end stress rows
-and the field-loss row are missed after three recorded attempts each. The
-crossed corners (doc/notes/crossings.md) left the LDO's margin at ff and
--40 C, its dropout and bias current at sf and -40 C, and its load-ramp low
-point at fs and -40 C open. Each of these is a row of signoff/pending.
+1.40 V. The row is binding again, since the locked limits no longer carry
+out_of_reach, and has four recorded attempts. The fourth is an active heavy
+range (doc/attempts/rect_voltage-4.md), in which each heavy PMOS gains a
+comparator of its coil end against VRECT. Neither of its two variants held at
+every corner, so the tree keeps the latched gating; the attempt's figures
+stand beside the latched ones below. Its analysis bounds a bridge whose heavy
+PMOS turns on from the opposite coil end at 1.251 V with the heavy segment's
+14 ohm, and puts 1.40 V at about 4 ohm switches in a bridge that releases its
+coil ends between conduction intervals.
+
+| Heavy range, 0.85 V per side, 1 mA | Corner | VRECT (V) | Efficiency (%) | Reverse charge (pC a period) |
+|---|---|---|---|---|
+| Latched, tree (extracted core, whole run of section 3) | tt | 1.2324 | 83.66 | 43.5 |
+| Latched, tree | ss_cold | 1.2386 | 88.61 | 24.2 |
+| Latched, tree | ff_hot | 1.2151 | 81.79 | 35.7 |
+| Active, turn-on from the opposite coil end (attempt 4, schematic core) | tt | 1.242 | 81.3 | 44.5 |
+| Active, opposite coil end | ss_cold | 0.797 | 55.5 | 1.1 |
+| Active, opposite coil end | ff_hot | 1.227 | 78.9 | 41.1 |
+| Active, turn-on from its own comparator (attempt 4, schematic core) | tt | 1.275 | 81.9 | 27.5 |
+| Active, own comparator | ss_cold | 1.253 | 76.9 | 11.3 |
+| Active, own comparator | ff_hot | 1.394 | 72.6 | 37.7 |
+
+The coil-end stress rows are missed after three recorded attempts each, and
+the field-loss row after four. The fourth field-loss attempt raised the VOUT
+brown-out detector's bias while SEL is high, which gave 1.0894 V at tt and
+1.0912 V at ff_hot against 1.10 V (doc/attempts/field_loss-4.md). The POR's
+release is not recentred: 100 mismatch samples at seed 4242 (`make por_100`,
+outside CI) put one sample at 1.2893 V, under the specification's 1.29 V, and
+on the latched bridge's trough the falling threshold leaves no room to raise
+it (doc/notes/por.md, section 5). The crossed corners (doc/notes/crossings.md)
+left the LDO's margin at ff and -40 C, its dropout and bias current at sf and
+-40 C, and its load-ramp low point at fs and -40 C open; the regulation rows
+hold at fs and -40 C. Each of these is a row of signoff/pending.

@@ -137,7 +137,7 @@ VOUT against the load and against the field, in the heavy range, is shown below.
 
 ![VOUT against load and field](plots/vout.png)
 
-The POR's release and assert points of 30 mismatch samples at each corner (schematic, `signoff sim signoff/gratwin.toml por --corner tt,ss_cold,ff_hot --samples 30`, doc/sweeps/por_mismatch.csv) are shown below. Release lies within 1.2928 to 1.3332 V and the hysteresis within 135.6 to 146.4 mV. The least margin is 2.8 mV, at the lower edge of the release window (ff_hot, sample 29).
+The POR's release and assert points of 30 mismatch samples at each corner (schematic, `signoff sim signoff/gratwin.toml por --corner tt,ss_cold,ff_hot --samples 30`, doc/sweeps/por_mismatch.csv) are shown below. Release lies within 1.2928 to 1.3332 V and the hysteresis within 135.6 to 146.4 mV. The least margin is 2.8 mV, at the lower edge of the release window (ff_hot, sample 29). A run of 100 samples at seed 4242 (`make por_100` on commit 220395d, schematic, doc/sweeps/por_margins_100.csv) gave release 1.2893 to 1.3416 V and hysteresis 135.1 to 146.1 mV, with one sample at ff_hot under the specification's 1.29 V; the POR note, section 5, gives why the release is not recentred on the latched bridge.
 
 ![POR thresholds under mismatch](plots/por_mismatch.png)
 
@@ -178,15 +178,15 @@ The doubler core is drawn by layout/doubler.py (`make layout`) and measures 81.0
 
 ## 9 Listed misses
 
-The rows below are missed in the run of section 4. Each is listed in signoff/pending with its figure, and the three attempts of each are recorded in doc/attempts. The rectified-node row is out of reach by analysis and carries that mark in the locked limits.
+The rows below are missed in the run of section 4. Each is listed in signoff/pending with its figure, and its attempts are recorded in doc/attempts. The rectified-node row is binding: the locked limits no longer carry its out_of_reach mark, since a bridge that stops latching is not bounded by pi/4 of the open-circuit amplitude.
 
 | Row | Limit | Worst (corner) | Attempts | Reason |
 |---|---|---|---|---|
-| Rectified node, 0.85 V per side, 1 mA | at least 1.40 V | 1.2151 V (ff_hot) | three, by analysis and sizing (1.2386 V at ss_cold is the highest corner) | A latching bridge behind a resistive source cannot hold a terminal fundamental above the open-circuit amplitude, so VRECT is bounded by pi/4 of 1.7 V (1.335 V) at 0.85 V per side. |
+| Rectified node, 0.85 V per side, 1 mA | at least 1.40 V | 1.2151 V (ff_hot) | four: three by analysis and sizing, and an active heavy range in two variants (1.242 and 1.275 V at tt, schematic core), neither held at every corner | A latching bridge behind a resistive source is bounded by pi/4 of 1.7 V (1.335 V) at 0.85 V per side. A bridge whose heavy PMOS turns on from the opposite coil end is bounded at 1.251 V with 14 ohm switches; one that releases its coil ends needs about 4 ohm switches for 1.40 V. |
 | Voltage across the coil ends, 2.0 V per side, no load | at most 1.95 V | 2.679 V (ss_cold) | three, best 2.710 V at ss_cold on the schematic core with a coil-end clamp that delayed reset release and was removed | At field-on the coil ends swing beyond the rails before any switch or clamp has gate drive. |
 | Coil-end excursion above VRECT | at most 0.3 V | 1.066 V (ss_cold) | three, none moved it at ss_cold | Set at 0.65 us with VRECT near 0.75 V, before any switch has gate drive. |
 | Coil-end excursion below VSS | at most 0.3 V | 0.730 V (ss_cold) | three, best 0.420 V at ss_cold with the same clamp | Set in the first microsecond of field-on. |
-| VOUT while RST_N is high, field lost at 0.85 V, 1 mA | at least 1.10 V | 1.0636 V (ff_hot) | three, the corners range from 1.0636 to 1.0742 V | The latched bridge returns 1.5 to 4 mA from VRECT as the field collapses, so VOUT falls at 2.5 to 2.8 V/us and the brown-out detector asserts 15 to 40 ns late. |
+| VOUT while RST_N is high, field lost at 0.85 V, 1 mA | at least 1.10 V | 1.0636 V (ff_hot) | four; the fourth, not taken, raised the detector's bias while SEL is high and gave 1.0894 V at tt | The latched bridge returns 1.5 to 4 mA from VRECT as the field collapses, so VOUT falls at 2.5 to 2.8 V/us and the brown-out detector asserts 15 to 40 ns late. |
 
 The coil-end rows are the project's own device-stress rows at field-on. The forward bias of the drain junctions is collected by the tap rings of the layout (section 8), and the stress lasts less than a microsecond, but no row shows the devices safe there.
 
@@ -196,7 +196,9 @@ The cases below were found outside the rows. Each stays open in signoff/pending 
 |---|---|---|
 | LDO at sf and -40 C | In dropout at 1.22 V and 1 mA (1.084 V at 1.14 V), bias current 1.51 uA | Crossing runs, schematic |
 | LDO margin at ff and -40 C | 42.9 deg at 1.95 V and 50 uA | Crossing runs, schematic |
-| LDO load ramp at fs and -40 C | Low point 1.1115 V, under the 1.13 V design target, reset held; the heavy testbench's settled start trips the brown-out detector there | Crossing runs, extracted core |
+| LDO load ramp at fs and -40 C | Low point 1.1111 V, under the 1.13 V design target, reset held; the regulation rows hold there | Crossing runs, extracted core |
+| POR release under 100 samples | 1.2893 V at ff_hot against 1.29 V, not recentred | `make por_100`, schematic |
+| Active heavy range | Own rows and failure-mode benches not built, since the range did not land | rect_voltage attempt 4, schematic core |
 | LDO at light load | Output impedance 1.8 kohm at 1 MHz with no load, rejection 1 to 17 dB at 1 MHz | Schematic |
 | Field step while the limiter is idle | 3.03 to 3.08 V across the coil ends after a step from 0.85 to 2.0 V with a 1 ns rise, 4 us after field-on | Schematic, one unsettled run |
 | Level shifter with VOUT low | SEL stays high if VOUT falls below 0.6 V while RST_N stays released | Schematic |

@@ -36,4 +36,19 @@ The runs were `signoff sim scripts/crossings.toml BENCH --corner PAIR` for the p
 
 ## 3 Not run
 
-The limiter's loop benches (limiter_loop, limiter_carrier, field_step), the clamp bench, slow_ramp and startup were not run at the crossings. The LDO and bias misses at sf_cold and the LDO's margin at ff_cold stay open and are listed. The heavy bench was rerun at ss_hot, sf_cold, fs_cold and ss_lowrc and the light bench at fs_cold after their start was mended (`signoff sim scripts/crossings.toml heavy --corner NAME`, one corner a run, extracted core). The fs_cold heavy start and the LDO's load-ramp low point at fs_cold stay open and are listed.
+The limiter's loop benches (limiter_loop, limiter_carrier, field_step), the clamp bench, slow_ramp and startup were not run at the crossings. The LDO and bias misses at sf_cold and the LDO's margin at ff_cold stay open and are listed. The heavy bench was rerun at ss_hot, sf_cold, fs_cold and ss_lowrc and the light bench at fs_cold after their start was mended (`signoff sim scripts/crossings.toml heavy --corner NAME`, one corner a run, extracted core). The fs_cold heavy start gives a figure since the benches start settled (section 4); the LDO's load-ramp low point at fs_cold stays open and is listed.
+
+## 4 Regulation rows and the heavy start at fs and -40 C
+
+The regulation, step_low, step_high and reset_held rows were rerun at fs_cold at every amplitude and range of the regulation row, and the heavy bench at fs_cold from the settled start of the benches note (section 12), with `signoff sim scripts/crossings.toml regulation --corner fs_cold --at amp=0.85,1.3,2.0 --at heavy=0,1 -j 3` and `signoff sim scripts/crossings.toml heavy --corner fs_cold --at amp=0.85 --at heavy=1 --samples 0`, on the tree of commit 220395d (merge of the settled benches), extracted core. The bridge still latches in the heavy range, so the source that the LDO sees is the one of the rows at the three corners.
+
+| Row | Limit | fs_cold, worst | Where |
+|---|---|---|---|
+| regulation | 1.16 to 1.24 V | 1.1910 V | 0.85 V, heavy |
+| step_low | at least 1.10 V | 1.1111 V | 0.85 V, heavy |
+| step_high | at most 1.30 V | 1.2417 V | 0.85 V, heavy |
+| reset_held | at least 1.0 V | 1.1111 V | 0.85 V, heavy |
+| heavy_efficiency | at least 60 % | 86.26 % | 0.85 V, 1 mA |
+| rect_voltage | at least 1.40 V | 1.2400 V, missed as at the corners | 0.85 V, 1 mA |
+
+Every regulation row is met at fs_cold, and the heavy bench now gives a figure there, with VOUT's start dip at 1.133 V and RST_N high throughout. The LDO's 1 us load-ramp low point, 1.1111 V, is still under the 1.13 V that the LDO is designed for, and stays listed with the LDO's other crossings.

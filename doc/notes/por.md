@@ -69,6 +69,22 @@ The quiescent current at tt rose from 20.3 to 25.1 uA, of which 1.3 uA is the de
 
 **Brown-out detector speed.** The first two detectors asserted 40 to 70 ns after VOUT crossed 1.12 V and gave 1.048 to 1.083 V in the field_loss testbench. The causes and the fixes are in the note on the brown-out detector and in the attempt records.
 
-## 5 Not done
+## 5 100 samples at another seed, and recentring
+
+`make por_100` runs scripts/por_margins.py, which runs `signoff sim signoff/gratwin.toml por --corner tt,ss_cold,ff_hot --samples 100 --seed 4242 -j 2` and writes every sample to doc/sweeps/por_mismatch_100.csv and each corner's spread to doc/sweeps/por_margins_100.csv. It is outside CI. The run below is on commit 220395d, whose POR is the one of section 3 (schematic). The falling threshold of a sample is its release less its hysteresis.
+
+| Corner | Release (V) | Release sigma (mV) | Hysteresis (mV) | Highest falling threshold (V) | Least margin to the release limits (mV) | Least margin to the hysteresis limits (mV) |
+|---|---|---|---|---|---|---|
+| tt | 1.2983 to 1.3329 | 5.25 | 137.4 to 141.5 | 1.1920 | 8.3 | 8.5 |
+| ss_cold | 1.3078 to 1.3416 | 5.25 | 140.5 to 146.1 | 1.1975 | 17.8 | 3.9 |
+| ff_hot | 1.2893 to 1.3248 | 5.37 | 135.1 to 138.5 | 1.1864 | -0.7 | 11.5 |
+
+One sample at ff_hot (sample 42420022, 1.2893 V) is under the specification's 1.29 V, as the design review found with the same seed. The row's own 30 samples stay inside (section 3). The script exits with an error after recording, because signoff sim reports that sample.
+
+The lowest VRECT trough at 0.85 V per side was measured with a work copy of the efficiency testbenches that adds the least VRECT over the same 20 periods (build/scratch, not committed; `signoff sim` at the three corners on commit 220395d, extracted core). The heavy range at 1 mA gave 1.2168, 1.2295 and 1.2020 V at tt, ss_cold and ff_hot, and the light range at its 50 uA limit 1.3657, 1.4073 and 1.3292 V. A falling threshold 20 mV under the lowest trough must therefore stay at or below 1.182 V at ff_hot, 1.197 V at tt and 1.210 V at ss_cold. Today's highest falling threshold at ff_hot, 1.1864 V, is 15.6 mV under the trough.
+
+Recentring as finding 24 asks needs every sample's release at or above 1.305 V and every hysteresis at or below 135 mV. At ff_hot the release must rise by at least 15.7 mV while the falling threshold falls by at least 4.4 mV, so the hysteresis must grow by at least 20 mV there, to about 155 mV, against the 135 mV bound. A comparator of four times the input area, tried in a work copy, brings the release sigma to about 3 mV (30 samples), which still needs a hysteresis of about 138 mV at ff_hot, and the hysteresis runs 5 to 9 mV higher at ss_cold than at ff_hot. On the latched bridge's trough the recentring is therefore not open, and the POR is unchanged. It needs the active heavy range's headroom, which did not land (rect_voltage attempt 4), and it stays in signoff/pending.
+
+## 6 Not done
 
 The POR has not been run on its own with the bias cell missing. The detector's offset under mismatch is not judged by any row, and the detector was not run at the crossed corners other than in the field_loss testbench (section 3). The field_loss row stays unmet.
