@@ -47,7 +47,6 @@ brev rev 0 v = 'max(-i(v.xtop.vrect_meter), 0)'
 .ic v(xtop.xpor.comp_b)=0 v(xtop.xpor.timer)={vstart} v(xtag.arm)=2
 
 .csparam in_heavy  = {heavy}
-.csparam vref_set  = {vref}
 .csparam t_built   = 0.25u
 
 .save v(VRECT) v(LA) v(LB) i(vin_a) i(v.xtop.vrect_meter) v(rev) v(RST_N) v(VOUT) v(xtop.sel)
@@ -68,12 +67,14 @@ let t_early = t_start - 20*period
 let vrect_mean  = -1
 let vrect_early = -1
 let vout_mean   = -1
+let vout_early  = -1
 let irect_mean  = -1
 let pin         = -1
 let qrev        = -1
 meas tran vrect_mean  avg v(VRECT)              from=$&t_start to=$&t_end
 meas tran vrect_early avg v(VRECT)              from=$&t_early to=$&t_start
 meas tran vout_mean   avg v(VOUT)               from=$&t_start to=$&t_end
+meas tran vout_early  avg v(VOUT)               from=$&t_early to=$&t_start
 meas tran irect_mean  avg i(v.xtop.vrect_meter) from=$&t_start to=$&t_end
 let pin_inst = (v(LA) - v(LB))*i(vin_a)
 meas tran pin         avg pin_inst              from=$&t_start to=$&t_end
@@ -120,9 +121,12 @@ let p_third   = 0.5*(2/window)^2*(a3_v*a3_i + b3_v*b3_i)
 * ------------------------------------------------------------------------------
 * From t = 0, reset released and SEL at the range asked for, and from
 * t_built, once the tuned coil has built up its current, VOUT within 40 mV of
-* VREF. A reset forces the light range, and a VOUT out of regulation means
-* that the LDO's loop was not settled. The lowest VOUT before t_built is
-* printed, since the storage alone carries the load until then.
+* its own mean over the last window, which moves by at most 10 mV from the
+* window before. A reset forces the light range, and a VOUT that swings or
+* drifts means that the LDO's loop was not settled. VOUT is held to its own
+* settled level and not to VREF, so a run in the LDO's dropout still gives
+* its figure. The lowest VOUT before t_built is printed, since the storage
+* alone carries the load until then.
 let built     = time ge t_built
 let vout_low  = vecmin(v(VOUT) + 10*(1 - built))
 let vout_high = vecmax(v(VOUT) - 10*(1 - built))
@@ -134,12 +138,17 @@ let rst_min   = vecmin(v(RST_N))
 echo "note: VOUT from $&vout_low to $&vout_high V from $&t_built s, lowest $&vout_start_min V before"
 
 let measured = 0
-if vrect_mean > 0 & vrect_early > 0 & vout_mean > 0 & irect_mean > 0 & pin > 0 & qrev >= 0 & p_carrier > 0
+if vrect_mean > 0 & vrect_early > 0 & vout_mean > 0 & vout_early > 0 & irect_mean > 0 & pin > 0 & qrev >= 0 & p_carrier > 0
   let measured = 1
 end
 let settled = 1
-if vout_low < vref_set - 0.04 | vout_high > vref_set + 0.04
-  echo "error: VOUT left 1.2 V +/- 40 mV ($&vout_low to $&vout_high V) after $&t_built s, the start was not settled"
+if measured & (vout_low < vout_mean - 0.04 | vout_high > vout_mean + 0.04)
+  echo "error: VOUT left its settled $&vout_mean V +/- 40 mV ($&vout_low to $&vout_high V) after $&t_built s, the start was not settled"
+  let settled = 0
+end
+let vout_drift_mv = 1e3*(vout_mean - vout_early)
+if measured & abs(vout_drift_mv) > 10
+  echo "error: VOUT not settled, it moved by $&vout_drift_mv mV over 20 periods"
   let settled = 0
 end
 if rst_low < 0

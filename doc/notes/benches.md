@@ -193,3 +193,18 @@ piecewise-linear waveform, written in the control section at one point a
 nanosecond. With `signoff sim signoff/gratwin.toml limiter_carrier --corner
 tt -j 2` (extracted core) the phase margin was 57.54 deg in the heavy range
 and 60.53 deg in the light range, against the row's 45 deg, in 2 minutes.
+
+## 14 Settled-start check against a run in dropout
+
+The first settled start of section 12 held VOUT within 40 mV of VREF after
+0.25 us. In the whole run of `.ci/run` on a fresh clone of commit 7623d5e,
+the model fault (the top cell's LB wire load at 22 pF, tests/faults) left
+the heavy testbench's copy in the model bench at ff_hot with VOUT at
+1.155 to 1.196 V, a steady run at the edge of the LDO's dropout, and the
+check turned it into an error. The model bench then gave no value at ff_hot,
+and signoff reported that the fault did not turn model_agreement from pass
+to fail. A run in dropout is settled, and its efficiency is a figure. The
+check now holds VOUT after 0.25 us within 40 mV of its own mean over the
+last window, and that mean within 10 mV of the window before, as for VRECT.
+The start that section 12 mended, VOUT pulled to 1.07 V by the load ramp,
+is still an error under both this check and the reset check.

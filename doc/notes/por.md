@@ -67,6 +67,8 @@ The quiescent current at tt rose from 20.3 to 25.1 uA, of which 1.3 uA is the de
 
 **VREF-good threshold.** A standard NMOS over a low-threshold diode set the threshold at 1.10 V at ss and -40 C, too close to VREF. Both devices are now low-threshold.
 
+**Recentred thresholds on the latched trough.** A work copy raised the release to about 1.33 V and the falling threshold to about 1.21 V (upper arm 0.850 of the middle arm, lower arm 6 strips) with an input pair of four times the area, and widened the brown-out detector as in field_loss attempt 4. Its por run (30 samples) gave release 1.3088 to 1.3462 V and hysteresis 122.4 to 134.2 mV, inside both limits by 18.8 and 15.8 mV, but the falling threshold at ff_hot, 1.186 to 1.198 V, lay within the latched bridge's 1 mA trough, and the regulation run at ff_hot (0.85 V, heavy) ended with RST_N at 0 V (reset_held missed). Cause: the trough (1.2020 V at ff_hot, section 5) leaves no room for a higher falling threshold. Fix: the thresholds were not taken; section 5 gives the bound.
+
 **Brown-out detector speed.** The first two detectors asserted 40 to 70 ns after VOUT crossed 1.12 V and gave 1.048 to 1.083 V in the field_loss testbench. The causes and the fixes are in the note on the brown-out detector and in the attempt records.
 
 ## 5 100 samples at another seed, and recentring
