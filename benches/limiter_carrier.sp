@@ -39,7 +39,7 @@ limiter_carrier: limiter loop margin at the carrier by tone injection
 .param full_from   = {full_ramp + 3.2u}
 .param stop_at     = {full_from + window + 10n}
 .param tone_amp    = 2m
-.param inject_step = 1n
+.param inject_step = 0.25n
 
 .csparam in_heavy    = {heavy}
 .csparam onset_from  = {onset_from}
@@ -70,7 +70,9 @@ xtag VOUT RANGE RST_N 0 tag follow=0 heavy={heavy} iload=0
 * ------------------------------------------------------------------------------
 * tone bins of carrier/30: 6 18 39 68 109 163 226 290 353. The sense supply
 * sits at VRECT less the source's voltage, so the tones go in negated. Points
-* every inject_step, about six a period of the highest tone.
+* every inject_step, 25 a period of the highest tone. Each point is a
+* breakpoint, after which the solver takes a first-order step; at 1 ns the
+* margin read about 1 deg high (benches note, section 13).
 let n_points = floor(stop_at/inject_step) + 2
 let index    = vector(2*n_points)
 let point_no = floor(index/2)

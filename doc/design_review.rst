@@ -410,12 +410,17 @@ was checked by the runs named in its row, not by a separate review.
 ---------
 
 The state of every row is the results table of the README, from the whole
-sign-off run named there (the doubler's rows on its extracted core). In brief,
-for rows 18 to 27: field_loss is missed at 1.064 V (ff_hot) after three
-recorded attempts; brownout, reset_held at every amplitude and range, clamp
-at heavy = 1, clamp_step_running and limiter_carrier_margin are met;
-light_efficiency is met with its worst at ff_hot; rect_voltage is printed
-unmet under out_of_reach; the model (row 22) meets model_agreement at every
-corner, and the datasheet gives both efficiency figures (row 27). Rows 1 to 17 and the cases of
-section 2 keep the state given in the README's table; case 3 of section 2 is
-now covered by limiter_carrier_margin and clamp_step_running.
+sign-off run named there (commit 8cf42ea, the doubler's rows on its extracted
+core). In brief, for rows 18 to 27: field_loss is missed at 1.064 V (ff_hot)
+after four recorded attempts; brownout, reset_held at every amplitude and
+range, clamp at heavy = 1, clamp_step_running and limiter_carrier_margin are
+met; light_efficiency is met with its worst at ff_hot; rect_voltage is
+printed unmet and is binding; the model (row 22) meets model_agreement at
+every corner, and the datasheet gives both efficiency figures (row 27). For
+rows 28 to 34: heavy_mismatch is met in all 30 samples (83.587 % at worst,
+sigma 0.037 points); the POR is not recentred and its 100-sample run is
+recorded; the active heavy range's own rows are not built, and its attempt
+and analysis are recorded; the regulation rows hold at fs and -40 C. Rows 1
+to 17 and the cases of section 2 keep the state given in the README's table;
+case 3 of section 2 is covered by limiter_carrier_margin and
+clamp_step_running.

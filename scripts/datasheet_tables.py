@@ -49,6 +49,20 @@ def load_config(path):
     return config
 
 
+def deck_text(path, root=ROOT, seen=()):
+    """A deck with the project's fragments that it includes (benches/*.inc)
+    put in place, so that a body shared by several decks is read as theirs.
+    A fragment that is missing or includes itself is an error."""
+    if path in seen:
+        raise ValueError(f"{path} includes itself")
+    text = path.read_text()
+
+    def fragment(match):
+        return deck_text(root / match.group(1), root, seen + (path,))
+
+    return re.sub(r"^\.include\s+(benches/\S+\.inc)\s*$", fragment, text, flags=re.M)
+
+
 def row_sources(config, root=ROOT):
     """Maps each row's description to the source of its figure.
 
@@ -65,7 +79,7 @@ def row_sources(config, root=ROOT):
         if "command" in bench:
             source = "model and extracted core"
         else:
-            deck = (root / bench["deck"]).read_text()
+            deck = deck_text(root / bench["deck"], root)
             if "circuits/gratwin.spice" in deck:
                 source = "extracted core, other blocks schematic"
             elif re.search(r"^x\w*\s.*\sdoubler\s*$", deck, re.M | re.I):
@@ -138,7 +152,9 @@ def carrier_table(spec_folder):
            "|---|---|---|---|---|---|---|"]
     for bench, range_name in (("heavy", "heavy, 1 mA"), ("light", "light, 50 uA")):
         for corner in CORNERS:
-            found = sorted(Path(spec_folder, bench).glob(f"{corner}_amp_*"))
+            # the nominal run, not the mismatch samples of the same point
+            found = sorted(path for path in Path(spec_folder, bench).glob(f"{corner}_amp_*")
+                           if "_sample_" not in path.name)
             if len(found) != 1:
                 raise ValueError(f"{bench} at {corner}: {len(found)} run folders")
             figures = read_figures(found[0] / "run.log")

@@ -86,6 +86,26 @@ def test_sources_follow_the_deck(tmp_path):
     assert sources["D"] == ("d", "model and extracted core")
 
 
+def test_sources_follow_a_shared_body(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "body.inc").write_text(".include circuits/gratwin.spice\n")
+    (tmp_path / "heavy.sp").write_text("t\n.param iload = 1m\n.include benches/body.inc\n.end\n")
+    (tmp_path / "loop.sp").write_text("t\n.include benches/loop.inc\n.end\n")
+    (tmp_path / "benches" / "loop.inc").write_text(".include benches/loop.inc\n")
+    config = {"bench": [{"name": "heavy", "deck": "heavy.sp"}],
+              "spec": [{"name": "a", "about": "A", "figure": "heavy.x"}]}
+    assert tables.row_sources(config, root=tmp_path)["A"] == ("a", "extracted core, other blocks schematic")
+    config = {"bench": [{"name": "loop", "deck": "loop.sp"}],
+              "spec": [{"name": "b", "about": "B", "figure": "loop.x"}]}
+    with pytest.raises(ValueError):
+        tables.row_sources(config, root=tmp_path)
+    (tmp_path / "benches" / "body.inc").unlink()
+    config = {"bench": [{"name": "heavy", "deck": "heavy.sp"}],
+              "spec": [{"name": "a", "about": "A", "figure": "heavy.x"}]}
+    with pytest.raises(FileNotFoundError):
+        tables.row_sources(config, root=tmp_path)
+
+
 def test_row_on_an_unknown_bench_fails():
     config = {"bench": [], "spec": [{"name": "a", "about": "A", "figure": "missing.x"}]}
     with pytest.raises(ValueError):
@@ -131,6 +151,15 @@ def test_carrier_table_reads_each_corner(tmp_path):
     make_runs(tmp_path, CASES / "heavy_run.log")
     lines = tables.carrier_table(tmp_path)
     assert len(lines) == 2 + 6
+    assert lines[2] == "| heavy, 1 mA | tt | 1524.1 | 1635.4 | -97.8 | 83.66 | 77.97 |"
+
+
+def test_carrier_table_skips_mismatch_samples(tmp_path):
+    make_runs(tmp_path, CASES / "heavy_run.log")
+    sample = tmp_path / "heavy" / "tt_amp_0.85_heavy_1_sample_1"
+    sample.mkdir()
+    (sample / "run.log").write_text("efficiency_pct = 1.0\n")
+    lines = tables.carrier_table(tmp_path)
     assert lines[2] == "| heavy, 1 mA | tt | 1524.1 | 1635.4 | -97.8 | 83.66 | 77.97 |"
 
 

@@ -3,6 +3,9 @@ brownout: weak field, the tag loads 1 mA whenever reset is released
 * brownout.sp  Reset against dropout at the bottom of the field range
 * ==============================================================================
 
+* Copy for the fourth field_loss attempt: the same testbench on this
+* folder's top cell, whose POR takes SEL.
+
 * Field-on at 0.85 V per side, then the field weakens to amp at 14 us, after
 * the tag has loaded. The tag sets RANGE 0.5 us after release and ramps 1 mA in
 * over 1 us. It drops both when reset asserts. VOUT must stay at or above

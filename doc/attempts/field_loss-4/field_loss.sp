@@ -3,6 +3,9 @@ field_loss: reset against a field loss at full load
 * field_loss.sp  Reset assertion when the field is lost at full load
 * ==============================================================================
 
+* Copy for the fourth field_loss attempt: the same testbench on this
+* folder's top cell, whose POR takes SEL.
+
 * The run starts settled with no load. VRECT starts above the POR release, so
 * the operating point finds reset released and the range selected. The tag
 * ramps 1 mA in from 0.5 us over 1 us, and at 4 us the field falls to zero

@@ -3,6 +3,9 @@ regulation: LDO output at no load and at the range limit, with 1 us edges
 * regulation.sp  Load regulation and step response at the field amplitude
 * ==============================================================================
 
+* Copy for the fourth field_loss attempt: the same testbench on this
+* folder's top cell, whose POR takes SEL.
+
 * Field-on at t = 0 in the light range. RANGE follows heavy, and the IP holds
 * the light range until reset releases. The range's limit (1 mA heavy, 50 uA
 * light) ramps in at 18 us and out at 24 us, with 1 us edges.

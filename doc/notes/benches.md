@@ -189,10 +189,33 @@ the sense half's supply. The copy had to be kept equal to
 circuits/gratwin.spice by hand. The limiter now feeds its sense half through
 a 0 V source of its own (vsense_supply, net sense_supply), and the testbench
 places the top cell itself and gives that source the tones as a
-piecewise-linear waveform, written in the control section at one point a
-nanosecond. With `signoff sim signoff/gratwin.toml limiter_carrier --corner
-tt -j 2` (extracted core) the phase margin was 57.54 deg in the heavy range
-and 60.53 deg in the light range, against the row's 45 deg, in 2 minutes.
+piecewise-linear waveform, written in the control section at one point
+every inject_step.
+
+The new testbench first used a point a nanosecond. In the whole run of
+`.ci/run` on 8cf42ea its worst figures were 55.52 deg (ss_cold, light range)
+and 55.56 deg (ss_cold, heavy range), where the earlier copy had given
+48.95 deg at ss_cold in the heavy range in the whole run on 10ac82b. Both
+injections were then run at ss_cold in the heavy range on the circuits of
+8cf42ea (work copies in build/scratch, `signoff sim` with one corner,
+extracted core):
+
+| Injection | Time step | Phase margin (deg) | Run time (s) |
+|---|---|---|---|
+| Behavioural source, earlier copy of the top cell | 0.5 ns | 50.52 | 81 |
+| Behavioural source, earlier copy of the top cell | 0.125 ns | 54.60 | 190 |
+| Piecewise-linear source, earlier copy of the top cell | 0.25 ns | 54.68 | 406 |
+| Piecewise-linear source, top cell | 1 ns | 55.56 | 126 |
+| Piecewise-linear source, top cell | 0.25 ns | 54.63 | 371 |
+| Piecewise-linear source, top cell | 0.1 ns | 54.64 | 881 |
+
+The figure converges to 54.6 deg. The behavioural source at the 0.5 ns step
+of the earlier copy read 4.1 deg low, and its operating point carried 35 uA
+more at the onset point, so the earlier figures were pessimistic. Each point
+of a piecewise-linear source is a breakpoint, after which the solver takes a
+first-order step, and at 1 ns these steps read 0.9 deg high. The testbench
+now places a point every 0.25 ns, within 0.01 deg of the 0.1 ns figure, at
+about three times the run time.
 
 ## 14 Settled-start check against a run in dropout
 
