@@ -410,7 +410,7 @@ was checked by the runs named in its row, not by a separate review.
 ---------
 
 The state of every row is the results table of the README, from the whole
-sign-off run named there (commit 8cf42ea, the doubler's rows on its extracted
+sign-off run named there (commit f61ab51, the doubler's rows on its extracted
 core). In brief, for rows 18 to 27: field_loss is missed at 1.064 V (ff_hot)
 after four recorded attempts; brownout, reset_held at every amplitude and
 range, clamp at heavy = 1, clamp_step_running and limiter_carrier_margin are
