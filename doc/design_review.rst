@@ -347,7 +347,8 @@ built in signoff/pending.
      - The comparators' gate drive at no load passes the quiescent limit,
        and the quiescent bench, with no carrier, would not see it.
      - Serious
-     - Measured in attempt 4 (23 uA a side at 1.2 pF, 80 uA at 4.2 pF); no
+     - Estimated by arithmetic in attempt 4 (C times VRECT times the
+       carrier: 23 uA a side at 1.2 pF, 80 uA at 4.2 pF), not simulated; no
        comparator is in the tree, so the row with the carrier on is not
        built.
      - rect_voltage attempt 4, section on gate drive; pending row
@@ -356,7 +357,7 @@ built in signoff/pending.
      - A recentred POR still cannot carry the field-loss reset.
      - Serious
      - Attempt 4 of field_loss raised the VOUT detector's bias while SEL is
-       high. Its response at 1 V/us was 12.9 to 15.6 ns, and field_loss rose
+       high. Its response at 1 V/us was 14.0 to 15.6 ns, and field_loss rose
        by 24 to 28 mV but stayed unmet at tt and ff_hot, since the latched
        bridge makes VOUT fall at 2.5 to 2.8 V/us.
      - field_loss attempt 4 and its files; field_loss bench (row

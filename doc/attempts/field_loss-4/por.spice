@@ -146,11 +146,11 @@ xcref7  rr3    VSS  sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ 0.6 pF, holds the ta
 xbo_in_tap bo_d   bo_tap bo_t  VSS   sky130_fd_pr__nfet_01v8     w=4    l=1    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ short for speed, offset about 3 mV
 xbo_in_ref bo_m   rr3    bo_t  VSS   sky130_fd_pr__nfet_01v8     w=4    l=1    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbo_ld     bo_d   bo_d   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=8    l=1    nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ wide, so bo_d sits near the rest of bo_m
-xbo_lm     bo_m   bo_d   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=8    l=1    nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xbo_lm     bo_m   bo_d   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=8    l=1    nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ matches xbo_ld
 xbo_p2     bo_out bo_m   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1    l=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ an eighth of the load, off at rest
 xbo_sink   bo_out IBP    VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=2    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 125 nA, flows only once tripped
 xbo_sinkb  bo_sb  IBP    VSS   VSS   sky130_fd_pr__nfet_01v8     w=6    l=2    nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32  $ 750 nA more while SEL is high
-xbo_sinks  bo_out SEL    bo_sb VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbo_sinks  bo_out SEL    bo_sb VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch, minimum length, small beside the sink
 xbo_inv_p  bo_ok  bo_out VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbo_inv_n  bo_ok  bo_out VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -208,5 +208,9 @@ cw_rr3   rr3        VSS 5f
 cw_bom   bo_m       VSS 2f
 cw_boout bo_out     VSS 2f
 cw_book  bo_ok      VSS 5f
+cw_bod   bo_d       VSS 3f
+cw_bob   bo_b       VSS 10f  $ across the 104-finger tail
+cw_bosb  bo_sb      VSS 2f
+cw_sel   SEL        VSS 5f
 
 .ends por

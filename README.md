@@ -236,10 +236,11 @@ coil ends between conduction intervals.
 
 The coil-end stress rows are missed after three recorded attempts each, and
 the field-loss row after four. The fourth field-loss attempt raised the VOUT
-brown-out detector's bias while SEL is high, which gave 1.0894 V at tt and
-1.0912 V at ff_hot against 1.10 V (doc/attempts/field_loss-4.md). The POR's
-release is not recentred: 100 mismatch samples at seed 4242 (`make por_100`,
-outside CI) put one sample at 1.2893 V, under the specification's 1.29 V, and
+brown-out detector's bias while SEL is high, which gave 1.0893 V at tt and
+1.0911 V at ff_hot against 1.10 V (extracted core,
+doc/attempts/field_loss-4.md). The POR's release is not recentred: 100
+mismatch samples at seed 4242 (`make por_100` on 220395d, outside CI,
+schematic) put one sample at 1.2893 V, under the specification's 1.29 V, and
 on the latched bridge's trough the falling threshold leaves no room to raise
 it (doc/notes/por.md, section 5). The crossed corners (doc/notes/crossings.md)
 left the LDO's margin at ff and -40 C, its dropout and bias current at sf and

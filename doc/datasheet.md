@@ -188,7 +188,7 @@ The rows below are missed in the run of section 4. Each is listed in signoff/pen
 | Voltage across the coil ends, 2.0 V per side, no load | at most 1.95 V | 2.679 V (ss_cold) | three, best 2.710 V at ss_cold on the schematic core with a coil-end clamp that delayed reset release and was removed | At field-on the coil ends swing beyond the rails before any switch or clamp has gate drive. |
 | Coil-end excursion above VRECT | at most 0.3 V | 1.066 V (ss_cold) | three, none moved it at ss_cold | Set at 0.65 us with VRECT near 0.75 V, before any switch has gate drive. |
 | Coil-end excursion below VSS | at most 0.3 V | 0.728 V (ss_cold) | three, best 0.420 V at ss_cold with the same clamp | Set in the first microsecond of field-on. |
-| VOUT while RST_N is high, field lost at 0.85 V, 1 mA | at least 1.10 V | 1.0637 V (ff_hot) | four; the fourth, not taken, raised the detector's bias while SEL is high and gave 1.0894 V at tt | The latched bridge returns 1.5 to 4 mA from VRECT as the field collapses, so VOUT falls at 2.5 to 2.8 V/us and the brown-out detector asserts 15 to 40 ns late. |
+| VOUT while RST_N is high, field lost at 0.85 V, 1 mA | at least 1.10 V | 1.0637 V (ff_hot) | four; the fourth, not taken, raised the detector's bias while SEL is high and gave 1.0893 V at tt (extracted core) | The latched bridge returns 1.5 to 4 mA from VRECT as the field collapses, so VOUT falls at 2.5 to 2.8 V/us and the brown-out detector asserts 15 to 40 ns late. |
 
 The coil-end rows are the project's own device-stress rows at field-on. The forward bias of the drain junctions is collected by the tap rings of the layout (section 8), and the stress lasts less than a microsecond, but no row shows the devices safe there.
 

@@ -21,10 +21,11 @@ kickback grows from 0.2 to 0.6 pF. The divider, the thresholds and the rest
 of the POR are those of the tree.
 
 The files are in doc/attempts/field_loss-4/: por.spice, gratwin.spice (the
-top cell with SEL into the POR), copies of the field_loss, brownout and
-regulation testbenches that include that top cell, brownout_speed.sp (VOUT
-falling at 1 V/us from a source, the detector's static trip point found on
-a 5 mV/us ramp) and attempt.toml. The tree keeps the POR without SEL.
+top cell with SEL into the POR), brownout_speed.sp (VOUT falling at 1 V/us
+from a source, the detector's static trip point found on a 5 mV/us ramp) and
+attempt.toml, which names the attempt's top cell as a cell, so the project's
+own field_loss, brownout and regulation testbenches run on it unchanged. The
+tree keeps the POR without SEL.
 
 ## 2 Runs and figures
 
@@ -37,17 +38,21 @@ From the project root, after `make merged`, with the extracted core:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| field_loss: VOUT while RST_N high (V), this attempt | 1.0894 | 1.1015 | 1.0912 |
+| field_loss: VOUT while RST_N high (V), this attempt | 1.0893 | 1.1013 | 1.0911 |
 | field_loss: the same, tree (whole run of .ci/run on 10ac82b) | 1.0655 | 1.0746 | 1.0636 |
-| Response at 1 V/us, heavy range (ns) | 14.04 | 15.61 | 12.90 |
-| Response at 1 V/us, light range (ns) | 37.07 | 40.70 | 29.70 |
-| Static trip point, heavy range (V) | 1.1192 | 1.1189 | 1.1200 |
-| brownout: VOUT while RST_N high, 0.72 V per side (V) | 1.1462 | 1.1111 | 1.1440 |
-| regulation, 0.85 V, heavy: step_low (V) | not run | 1.1320 | 1.1459 |
-| regulation, 0.85 V, heavy: RST_N low point (V) | not run | 1.1320 | 1.1459 |
+| Response at 1 V/us, heavy range (ns) | 14.02 | 15.59 | 14.88 |
+| Response at 1 V/us, light range (ns) | 37.07 | 40.70 | 31.67 |
+| Static trip point, heavy range (V) | 1.1192 | 1.1189 | 1.1199 |
+| brownout: VOUT while RST_N high, 0.72 V per side (V) | 1.1460 | 1.1108 | 1.1445 |
+| regulation, 0.85 V, heavy: step_low (V) | not run | 1.1324 | 1.1459 |
+| regulation, 0.85 V, heavy: RST_N low point (V) | not run | 1.1324 | 1.1459 |
 
-The figures of this attempt come from the work copies named above on the
-tree at the commit that added this record. The raised bias moves the
+The figures of this attempt come from those runs on the tree of commit
+226ddd9 with the attempt's files as committed here (extracted core, the other
+blocks schematic; brownout_speed is the POR, bias and VOUT capacitor alone,
+schematic). A first run with copies of the testbenches and without the
+attempt's wire loads on the new nets gave figures within 2 mV and 2 ns of
+these. The raised bias moves the
 field-loss figure up by 24 to 28 mV at each corner, and the row is met at
 ss_cold only. The response at 1 V/us meets the 15 ns of section 11.1 at tt
 and ff_hot and misses it by 0.6 ns at ss_cold.
@@ -57,11 +62,11 @@ and ff_hot and misses it by 0.6 ns at ss_cold.
 The detector's response is not what sets the figure. As attempt 3 found, the
 latched bridge returns 1.5 to 4 mA from VRECT into the coil as the field
 collapses, so VOUT falls through 1.12 V at 2.5 to 2.8 V/us, not at the 1 V/us
-of the 1 mA load. At 2.7 V/us a 13 to 16 ns response costs 35 to 43 mV, and
+of the 1 mA load. At 2.7 V/us a 14 to 16 ns response costs 38 to 43 mV, and
 reaching 1.10 V needs about 7 ns from the crossing. The architecture's
 15 ns at 1 V/us is set for the non-latching bridge of section 11.1, whose
 heavy switches turn off before the current reverses; on the latched bridge
 it is not enough. The extra 13 uA
 would also count against the heavy range's quiescent budget. The tree keeps
 its POR. The row stays unmet in the tree at 1.0636 V (ff_hot), and the best
-worst-corner figure of the four attempts is this attempt's 1.0894 V at tt.
+worst-corner figure of the four attempts is this attempt's 1.0893 V at tt.

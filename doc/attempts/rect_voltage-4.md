@@ -9,7 +9,7 @@ The heavy PMOS gates were taken out of the doubler (ports GA and GB) and driven 
 | Opposite | From the opposite coil end, as in the latched bridge | Comparator at about +13 mV, then latched off until the own coil end falls | doc/attempts/rect_voltage-4/heavy_gate_opposite.spice |
 | Own | From the opposite coil end, but only once the own coil end is above VRECT (turn-on comparator at about -10 mV) | Turn-off comparator with a 30% larger sink, armed after 3 ns high, then latched off until the own coil end falls | doc/attempts/rect_voltage-4/heavy_gate.spice |
 
-The doubler of the attempt is doc/attempts/rect_voltage-4/doubler.spice (the product doubler without its PMOS-gate steering). Neither variant was drawn, and the product tree keeps the latched gating.
+The doubler of the attempt is doc/attempts/rect_voltage-4/doubler.spice (the product doubler without its PMOS-gate steering). Neither variant was drawn, and the product tree keeps the latched gating. heavy_gate carries its devices' junction areas but no estimated wire loads, so its figures below are those of a schematic without wiring; the drawn core's coil-end and gate wiring would slow its comparators further.
 
 ## 2 Run
 

@@ -67,7 +67,7 @@ The quiescent current at tt rose from 20.3 to 25.1 uA, of which 1.3 uA is the de
 
 **VREF-good threshold.** A standard NMOS over a low-threshold diode set the threshold at 1.10 V at ss and -40 C, too close to VREF. Both devices are now low-threshold.
 
-**Recentred thresholds on the latched trough.** A work copy raised the release to about 1.33 V and the falling threshold to about 1.21 V (upper arm 0.850 of the middle arm, lower arm 6 strips) with an input pair of four times the area, and widened the brown-out detector as in field_loss attempt 4. Its por run (30 samples) gave release 1.3088 to 1.3462 V and hysteresis 122.4 to 134.2 mV, inside both limits by 18.8 and 15.8 mV, but the falling threshold at ff_hot, 1.186 to 1.198 V, lay within the latched bridge's 1 mA trough, and the regulation run at ff_hot (0.85 V, heavy) ended with RST_N at 0 V (reset_held missed). Cause: the trough (1.2020 V at ff_hot, section 5) leaves no room for a higher falling threshold. Fix: the thresholds were not taken; section 5 gives the bound.
+**Recentred thresholds on the latched trough.** A work copy raised the release to about 1.33 V and the falling threshold to about 1.21 V (upper arm 0.850 of the middle arm, lower arm 6 strips) with an input pair of four times the area, and widened the brown-out detector as in field_loss attempt 4. Its por run (`signoff sim signoff/gratwin.toml por --corner tt,ss_cold,ff_hot -j 3` in the work copy, 30 samples, schematic) gave release 1.3088 to 1.3462 V and hysteresis 122.4 to 134.2 mV, inside both limits by 18.8 and 15.8 mV, but the falling threshold at ff_hot, 1.186 to 1.198 V, lay within the latched bridge's 1 mA trough, and its regulation run at ff_hot (`signoff sim signoff/gratwin.toml regulation --corner ff_hot --at amp=0.85 --at heavy=1`, extracted core) ended with RST_N at 0 V (reset_held missed). Cause: the trough (1.2020 V at ff_hot, section 5) leaves no room for a higher falling threshold. Fix: the thresholds were not taken; section 5 gives the bound.
 
 **Brown-out detector speed.** The first two detectors asserted 40 to 70 ns after VOUT crossed 1.12 V and gave 1.048 to 1.083 V in the field_loss testbench. The causes and the fixes are in the note on the brown-out detector and in the attempt records.
 
@@ -85,7 +85,7 @@ One sample at ff_hot (sample 42420022, 1.2893 V) is under the specification's 1.
 
 The lowest VRECT trough at 0.85 V per side was measured with a work copy of the efficiency testbenches that adds the least VRECT over the same 20 periods (build/scratch, not committed; `signoff sim` at the three corners on commit 220395d, extracted core). The heavy range at 1 mA gave 1.2168, 1.2295 and 1.2020 V at tt, ss_cold and ff_hot, and the light range at its 50 uA limit 1.3657, 1.4073 and 1.3292 V. A falling threshold 20 mV under the lowest trough must therefore stay at or below 1.182 V at ff_hot, 1.197 V at tt and 1.210 V at ss_cold. Today's highest falling threshold at ff_hot, 1.1864 V, is 15.6 mV under the trough.
 
-Recentring as finding 24 asks needs every sample's release at or above 1.305 V and every hysteresis at or below 135 mV. At ff_hot the release must rise by at least 15.7 mV while the falling threshold falls by at least 4.4 mV, so the hysteresis must grow by at least 20 mV there, to about 155 mV, against the 135 mV bound. A comparator of four times the input area, tried in a work copy, brings the release sigma to about 3 mV (30 samples), which still needs a hysteresis of about 138 mV at ff_hot, and the hysteresis runs 5 to 9 mV higher at ss_cold than at ff_hot. On the latched bridge's trough the recentring is therefore not open, and the POR is unchanged. It needs the active heavy range's headroom, which did not land (rect_voltage attempt 4), and it stays in signoff/pending.
+Recentring as finding 24 asks needs every sample's release at or above 1.305 V and every hysteresis at or below 135 mV. At ff_hot the release must rise by at least 15.7 mV while the falling threshold falls by at least 4.4 mV, so the hysteresis must grow by at least 20 mV there, to about 155 mV, against the 135 mV bound. A comparator of four times the input area, tried in the work copy of section 4, brings the release sigma to about 3 mV (its 30-sample run, schematic), which still needs a hysteresis of about 138 mV at ff_hot, and the hysteresis runs 5 to 9 mV higher at ss_cold than at ff_hot. On the latched bridge's trough the recentring is therefore not open, and the POR is unchanged. It needs the active heavy range's headroom, which did not land (rect_voltage attempt 4), and it stays in signoff/pending.
 
 ## 6 Not done
 
