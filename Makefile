@@ -76,11 +76,12 @@ plot: $(GDS)
 # ------------------------------------------------------------------------------
 # Main job and single benches
 # ------------------------------------------------------------------------------
+# Both simulate the drawn core from its merged extraction, so they build it.
 
-frontend: $(STAMP)
+frontend: $(STAMP) merged
 	signoff sim $(CONFIG) frontend --corner $(CORNER)
 
-bench: $(STAMP)
+bench: $(STAMP) merged
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ------------------------------------------------------------------------------

@@ -7,15 +7,16 @@ field_change: field rise from amp to 2.0 V per side and back, 1 us edges, from a
 * range's load present. At t_rise the field rises to 2.0 V per side over
 * 1 us, holds until the clamp has settled, and falls back to amp over 1 us
 * from t_fall. The tag drops its load and RANGE when reset asserts.
-* Heavy range at 1 mA, light range at 50 uA.
+* Heavy range at 1 mA, light range at 50 uA. The light range's high output
+* resistance settles VRECT more slowly, so its rise comes later.
 
 .param iload  = {heavy > 0.5 ? 1m : 50u}
-.param vstart = {heavy > 0.5 ? 1.24 : 1.37}
+.param vstart = {heavy > 0.5 ? 1.24 : 1.33}
 .param amp2   = 2.0
-.param tstep  = 2u
-.param tback  = 9u
+.param tstep  = {heavy > 0.5 ? 2.5u : 6u}
+.param tback  = {tstep + 7u}
 .param follow = 1
-.param tstop  = 12.5u
+.param tstop  = {tback + 3.5u}
 
 .include benches/settled.inc
 
@@ -34,12 +35,12 @@ run
 * Settled start
 * ------------------------------------------------------------------------------
 * Before the rise: reset released, SEL in the range asked for, and from
-* t_built VOUT within 40 mV of its own mean over the last 20 carrier periods
-* before the rise, which moves by at most 10 mV from the 20 before; VRECT
+* t_built VOUT within 40 mV of its own mean over the last 15 carrier periods
+* before the rise, which moves by at most 10 mV from the 15 before; VRECT
 * drifting by at most 10 mV over the same windows.
 let period  = 1/13.56e6
-let t_pre1  = t_rise - 20*period
-let t_pre0  = t_pre1 - 20*period
+let t_pre1  = t_rise - 15*period
+let t_pre0  = t_pre1 - 15*period
 let vrect_pre   = -1
 let vrect_pre0  = -1
 let vout_pre    = -1
@@ -57,8 +58,11 @@ let rst_low   = vecmin(v(RST_N) - 0.5*v(VOUT) + 10*(1 - pre))
 let sel_low   = vecmin(v(xtop.sel) - 0.5*v(VRECT) + 10*(1 - pre))
 let sel_high  = vecmax(v(xtop.sel) - 0.5*v(VRECT) - 10*(1 - pre))
 
+if t_pre0 < t_built
+  echo "error: the windows before the rise start before t_built"
+end
 let measured = 0
-if vrect_pre > 0 & vrect_pre0 > 0 & vout_pre > 0 & vout_pre0 > 0
+if t_pre0 >= t_built & vrect_pre > 0 & vrect_pre0 > 0 & vout_pre > 0 & vout_pre0 > 0
   let measured = 1
 end
 let settled = 1
@@ -68,12 +72,12 @@ if measured & (vout_low < vout_pre - 0.04 | vout_high > vout_pre + 0.04)
 end
 let vout_drift_mv = 1e3*(vout_pre - vout_pre0)
 if measured & abs(vout_drift_mv) > 10
-  echo "error: VOUT not settled before the rise, it moved by $&vout_drift_mv mV over 20 periods"
+  echo "error: VOUT not settled before the rise, it moved by $&vout_drift_mv mV over 15 periods"
   let settled = 0
 end
 let vrect_drift_mv = 1e3*(vrect_pre - vrect_pre0)
 if measured & abs(vrect_drift_mv) > 10
-  echo "error: VRECT not settled before the rise, it moved by $&vrect_drift_mv mV over 20 periods"
+  echo "error: VRECT not settled before the rise, it moved by $&vrect_drift_mv mV over 15 periods"
   let settled = 0
 end
 if rst_low < 0

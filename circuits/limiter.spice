@@ -15,7 +15,7 @@ xrbias1 VRECT  rbias1 VSS sky130_fd_pr__res_high_po w=0.35 l=6000  $ 12 Mohm, 80
 xrbias2 rbias1 bias_n VSS sky130_fd_pr__res_high_po w=0.35 l=6000
 xbias_n bias_n bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, for mirror accuracy
 xtail   tail   bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink   floor  bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink   floor  bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ an eighth, as it also sets the fast path's idle current
 
 * ------------------------------------------------------------------------------
 * Sense divider
@@ -41,11 +41,44 @@ xin_ref   pref  VREF  tail  VSS   sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad=0.
 xin_sense psen  sense tail  VSS   sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdio_ref  pref  pref  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt for headroom at low VRECT
 xdio_sen  psen  psen  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xup       hold  pref  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74  $ gain 4, equal fingers
+xup       up    pref  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74  $ gain 4, equal fingers
 xdown_m   ndio  psen  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74  $ gain 4, equal fingers
 xdio_n    ndio  ndio  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdown     hold  ndio  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold hold VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, eight times the fast gate
+xhold hold VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF, holds the shunt gate through a rise of VRECT
+
+* ------------------------------------------------------------------------------
+* Hold ceiling
+* ------------------------------------------------------------------------------
+* Every pull-up of hold passes a diode of the fast device's type and length,
+* so below the set point hold rests one fast-device Vsg under VRECT and the
+* fast path idles at its onset, near ten times the floor sink's current.
+* A rise of VRECT from any level then reaches the shunt gate at once.
+xceil   up    hold  hold  VRECT sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54  $ 3/4 of the fast device, whose larger Vds raises its current tenfold
+
+* ------------------------------------------------------------------------------
+* Let-go
+* ------------------------------------------------------------------------------
+* The reference side's current outweighs twelve times the sense side's once
+* VRECT is about 0.1 V below the set point. It then charges the far node
+* over about 300 ns, which the carrier troughs never last, and a weak
+* pull-up lifts hold to its ceiling, so the shunts let go and the fast path
+* stays at its onset. The pull-up is held to a few tenths of a uA, so that a
+* rise of VRECT still outruns hold.
+xlg_ref  far    pref   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1    l=1  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one reference-side diode
+xlg_sen  far    ndio   VSS   VSS   sky130_fd_pr__nfet_01v8     w=3    l=4  nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ three pull-down mirrors, 12 sense-side diodes
+xcfar    VRECT  far    sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ 9 fF filter, brings far up with VRECT at power-up
+xlg_a    lg_g   far    lg_s  VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlg_b    lg_s   armed  VSS   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlg_up   lg_g   pref   VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1    l=1  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one tail current while letting go
+xletgo   up     lg_g   VRECT VRECT sky130_fd_pr__pfet_01v8     w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 0.2 to 0.6 uA, 0.1 to 0.25 V/us on hold
+
+* The let-go is armed for about 20 us each time VRECT comes near the set
+* point, so that at field-on hold keeps the floor that arms the fast path.
+* A memory node rather than a latch keeps every DC solution unique.
+xarm_chg armed  far    VRECT VRECT sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xarm_lk  armed  bias_n VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=20  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a fifth of a bias current
+xcarm    armed  VSS    sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, about 20 us of memory
 
 * ------------------------------------------------------------------------------
 * Hold floor

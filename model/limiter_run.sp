@@ -5,7 +5,8 @@
 * The coil ends are held at VRECT, the level at which a latched bridge holds
 * the high coil end, through their own meters. The sense half sees VRECT
 * alone, so the coil-end shunts leave the VRECT shunt's curve as it is, and
-* both currents come from one sweep.
+* both currents come from one sweep. The step is fine, because the loop's high
+* DC gain puts the whole clamp within about 10 mV.
 
 vforce  VRECT 0 1.5
 vla     LA    VRECT 0
@@ -18,7 +19,7 @@ rvref    vref_s VREF 10k
 xlim VRECT VREF LA LB 0 limiter
 
 .control
-dc vforce 1.2 2.0 0.002
+dc vforce 1.2 2.0 0.0005
 let icoil = -(i(vla) + i(vlb))
 let ilim  = -i(vforce) - icoil
 let n = length(ilim)
