@@ -34,7 +34,7 @@ limiter_carrier: limiter loop margin at the carrier by tone injection
 .param amp_full    = 2.0
 .param carrier     = 13.56e6
 .param window      = {30/carrier}
-.param onset_from  = {4u + 9.5u*heavy}
+.param onset_from  = {6u + 7.5u*heavy}
 .param full_ramp   = {onset_from + window + 0.1u}
 .param full_from   = {full_ramp + 3.2u}
 .param stop_at     = {full_from + window + 10n}
@@ -62,13 +62,14 @@ xtop LA LB VRECT VOUT VREF RANGE RST_N 0 gratwin
 xtag VOUT RANGE RST_N 0 tag follow=0 heavy={heavy} iload=0
 
 .save v(VRECT) v(xtop.xlimiter.sense_supply) v(RST_N) v(xtop.sel) i(v.xtop.vrect_meter)
+.save v(LA) v(xtop.xlimiter.xshunt.coil_a)
 
 .control
 
 * ------------------------------------------------------------------------------
 * Injection
 * ------------------------------------------------------------------------------
-* tone bins of carrier/30: 6 18 39 68 109 163 226 290 353. The sense supply
+* tone bins of carrier/30: 2 3 6 18 39 68 109 163 226 290 353. The sense supply
 * sits at VRECT less the source's voltage, so the tones go in negated. Points
 * every inject_step, 25 a period of the highest tone. Each point is a
 * breakpoint, after which the solver takes a first-order step; at 1 ns the
@@ -79,7 +80,7 @@ let point_no = floor(index/2)
 let is_value = index - 2*point_no
 let t_point  = point_no*inject_step
 let f_bin    = carrier/30
-compose inject_bins values 6 18 39 68 109 163 226 290 353
+compose inject_bins values 2 3 6 18 39 68 109 163 226 290 353
 let injection = 0*t_point
 let i = 0
 while i < length(inject_bins)
@@ -114,7 +115,7 @@ end
 * ------------------------------------------------------------------------------
 * Loop gain at each tone, both field points
 * ------------------------------------------------------------------------------
-compose bins values 6 18 39 68 109 163 226 290 353
+compose bins values 2 3 6 18 39 68 109 163 226 290 353
 let tones = length(bins)
 let loop_mag = vector(tones)*0
 let loop_deg = vector(tones)*0
@@ -129,12 +130,18 @@ while point < 2 & range_ok > 0.5
   end
   let t_to = t_from + window
 
-  * clamp current, the doubler's output less the other blocks' few uA
+  * Clamp current: the doubler's output, less the other blocks' few uA, and
+  * the coil shunt's current, read across its 0.2 ohm drain strap, which
+  * never reaches the doubler's output.
   let i_rect = -1
+  let i_coil = -1
   let v_mean = -1
+  let coil_abs = abs(v(LA) - v(xtop.xlimiter.xshunt.coil_a))/0.2
   meas tran i_rect avg i(v.xtop.vrect_meter) from=$&t_from to=$&t_to
+  meas tran i_coil avg coil_abs              from=$&t_from to=$&t_to
   meas tran v_mean avg v(VRECT)              from=$&t_from to=$&t_to
-  let clamp_ma = i_rect*1e3
+  let i_clamp  = i_rect + i_coil
+  let clamp_ma = i_clamp*1e3
 
   * Fourier integrals over the Hann window
   let hann = 0.5*(1 - cos(2*pi*(time - t_from)/window))
@@ -193,8 +200,8 @@ while point < 2 & range_ok > 0.5
   else
     set point_name = "full field"
   end
-  if i_rect < 0.2m
-    echo "error: $point_name point, the limiter is not clamping ($&clamp_ma mA out of the doubler)"
+  if i_rect < 0 | i_coil < 0 | i_clamp < 0.2m
+    echo "error: $point_name point, the limiter is not clamping ($&clamp_ma mA out of the doubler and through the coil shunt)"
   else
     if k < 0 | loop_mag[tones-1] >= 1
       echo "error: $point_name point, no crossover among the tones"

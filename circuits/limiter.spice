@@ -45,7 +45,7 @@ xup       up    pref  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=4 ad=0.
 xdown_m   ndio  psen  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74  $ gain 4, equal fingers
 xdio_n    ndio  ndio  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdown     hold  ndio  VSS   VSS   sky130_fd_pr__nfet_01v8     w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold hold VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF, holds the shunt gate through a rise of VRECT
+xhold hold VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, eight times the fast gate
 
 * ------------------------------------------------------------------------------
 * Hold ceiling
@@ -94,24 +94,29 @@ xrfloor floor hold VSS sky130_fd_pr__res_high_po w=0.35 l=100  $ 100 kohm
 * ------------------------------------------------------------------------------
 * Fast path
 * ------------------------------------------------------------------------------
-* Common gate from VRECT into 1.9 kohm, so no internal node lies between
-* VRECT and the shunt gate. Standard threshold and 0.25 um length, because
-* an lvt or minimum-length device leaks microamperes at ff and 85 C with
-* 60 mV of gate drive.
-xfast GATE hold VRECT VRECT sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86  $ 0.5 mA near 1 V of gate drive
-xrgate GATE VSS VSS sky130_fd_pr__res_high_po w=1 l=5  $ 1.9 kohm, shunt gate pole near 80 MHz
+* Common gate from VRECT into 5.7 kohm, so no internal node lies between
+* VRECT and the shunt gate. The hold ceiling sets its idle current, so the
+* device's threshold sets no leakage, and the 0.25 um length keeps the
+* ceiling diode's match to it.
+xfast GATE hold VRECT VRECT sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86  $ 0.2 mA near 1 V of gate drive
+xrgate GATE VSS VSS sky130_fd_pr__res_high_po w=1 l=15  $ 5.7 kohm, gain for the light range's loop
 cw_gate GATE VSS 30f  $ gate wiring, estimated
 
 .ends limiter_sense
 
 .subckt limiter_shunt VRECT GATE LA LB VSS
 
-* NMOS, since a PMOS of this size leaks microamperes at ff and 85 C.
-xshunt   shunt GATE VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=100 ad=29 as=29.58 pd=229 ps=233.58  $ 25 mA at 1 V of gate, ss and -40 C
-xshunt_a LA    GATE VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=200 ad=58 as=58.58 pd=458 ps=462.58  $ coil-end shunts take the peaks
-xshunt_b LB    GATE VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=200 ad=58 as=58.58 pd=458 ps=462.58
+* The coil shunt runs from coil end to coil end, so the coil current that it
+* takes passes neither the bridge nor VSS. The VRECT shunt is kept small,
+* because its current reaches VRECT through the light range's 700 ohm PMOS
+* segment and lifts the high coil end above VRECT.
+xshunt      shunt  GATE VSS    VSS sky130_fd_pr__nfet_01v8     w=80  l=0.15 nf=40  ad=11.6 as=12.18  pd=91.6 ps=96.18   $ 25 mA below 1.6 V of gate, ss and -40 C
+xshunt_coil coil_a GATE coil_b VSS sky130_fd_pr__nfet_01v8_lvt w=800 l=0.18 nf=400 ad=116  as=116.58 pd=916  ps=920.58  $ lvt at 0.18 um for drive at -40 C within the ff leakage
 
-rw_shunt VRECT shunt 0.2  $ drain strap, estimated
+* drain straps, estimated
+rw_shunt  VRECT shunt  0.2
+rw_coil_a LA    coil_a 0.2
+rw_coil_b LB    coil_b 0.2
 
 .ends limiter_shunt
 
