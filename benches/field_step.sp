@@ -31,7 +31,7 @@ xfield LA LB 0 field amp={amp} ton=0 trise=1u amp2={amp_step} tstep={step_at} ts
 xtop LA LB VRECT VOUT VREF RANGE RST_N 0 gratwin
 xtag VOUT RANGE RST_N 0 tag follow=0 heavy={heavy} iload=0
 
-.save v(VRECT) v(LA) v(LB) v(RST_N) v(xtop.sel) i(v.xtop.vrect_meter)
+.save v(VRECT) v(LA) v(LB) v(RST_N) v(xtop.sel) i(v.xtop.vrect_meter) v(xtop.xlimiter.xshunt.coil_a)
 
 .control
 tran 0.5n $&stop_at 0 0.5n
@@ -54,15 +54,19 @@ else
   end
 end
 
-* clamping before the step, the doubler's output less the other blocks' few uA
+* Clamping before the step: the doubler's output, less the other blocks' few
+* uA, and the coil shunt's current, read across its 0.2 ohm drain strap.
 let t_settled = step_at - 0.5u
 let i_before = -1
+let i_coil   = -1
 let v_before = -1
+let coil_abs = abs(v(LA) - v(xtop.xlimiter.xshunt.coil_a))/0.2
 meas tran i_before avg i(v.xtop.vrect_meter) from=$&t_settled to=$&step_at
+meas tran i_coil   avg coil_abs              from=$&t_settled to=$&step_at
 meas tran v_before avg v(VRECT)              from=$&t_settled to=$&step_at
-let clamp_ma = i_before*1e3
-if i_before < 0.2m
-  echo "error: the limiter is not clamping before the step ($&clamp_ma mA out of the doubler)"
+let clamp_ma = (i_before + i_coil)*1e3
+if i_before < 0 | i_coil < 0 | i_before + i_coil < 0.2m
+  echo "error: the limiter is not clamping before the step ($&clamp_ma mA out of the doubler and through the coil shunt)"
   let case_ok = 0
 end
 
