@@ -109,8 +109,9 @@ cw_gate GATE VSS 30f  $ gate wiring, estimated
 * The coil shunt runs from coil end to coil end, so the coil current that it
 * takes passes neither the bridge nor VSS. The VRECT shunt is kept small,
 * because its current reaches VRECT through the light range's 700 ohm PMOS
-* segment and lifts the high coil end above VRECT.
-xshunt      shunt  GATE VSS    VSS sky130_fd_pr__nfet_01v8     w=80  l=0.15 nf=40  ad=11.6 as=12.18  pd=91.6 ps=96.18   $ 25 mA below 1.6 V of gate, ss and -40 C
+* segment and lifts the high coil end above VRECT. Both are one device type
+* and length, so their currents keep one ratio along the clamp.
+xshunt      shunt  GATE VSS    VSS sky130_fd_pr__nfet_01v8_lvt w=80  l=0.18 nf=40  ad=11.6 as=12.18  pd=91.6 ps=96.18   $ the coil shunt's type and length, a tenth of its width
 xshunt_coil coil_a GATE coil_b VSS sky130_fd_pr__nfet_01v8_lvt w=800 l=0.18 nf=400 ad=116  as=116.58 pd=916  ps=920.58  $ lvt at 0.18 um for drive at -40 C within the ff leakage
 
 * drain straps, estimated

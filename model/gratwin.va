@@ -80,10 +80,9 @@ endmodule
 // DC shunt current against VRECT: exponential below the clamp and straight
 // above it, joined by a softplus,
 //   I = gclamp*nclamp*ln(1 + exp((VRECT - vclamp)/nclamp))
-// The coil-end shunts share the VRECT shunt's gate and draw kcoil times its
-// current with both coil ends held at VRECT. Each conducts only while its
-// coil end is high, so the averaged input carries the share coil_duty of
-// that current across the coil ends.
+// The coil shunt shares the VRECT shunt's gate and draws kcoil times its
+// current with VRECT across the coil ends. It conducts for the share
+// coil_duty of the period, all of it for a shunt from coil end to coil end.
 
 module gratwin_limiter(VRECT, LA, LB, VSS);
     inout VRECT, LA, LB, VSS;

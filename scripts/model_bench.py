@@ -236,7 +236,7 @@ def fit(outputs, vref):
 
     voltages, currents, coil_currents = limiter_sweep(outputs["limiter"])
     params.update(mp.limiter_params(voltages, currents))
-    params.update(mp.coil_params(currents, coil_currents))
+    params.update(mp.coil_params(currents, coil_currents, duty=mp.ACROSS_DUTY))
     params.update(mp.ldo_params(mp.parse_figures(outputs["support"]), vref))
     return params, points
 

@@ -252,6 +252,10 @@ LIMITER_KEYS = ("gclamp", "vclamp", "nclamp", "kcoil", "coil_duty")
 # A latched bridge holds each coil end high for half the period.
 LATCHED_DUTY = 0.5
 
+# A coil shunt from coil end to coil end has VRECT across it in both
+# half-cycles of the latched bridge.
+ACROSS_DUTY = 1.0
+
 # Below the clamp the coil-end pair may carry at most this much more than the
 # fitted ratio of the VRECT shunt's current, and the floor besides.
 COIL_SPREAD = 1.5
@@ -259,8 +263,8 @@ COIL_FLOOR_A = 1e-6
 
 
 def coil_params(currents, coil_currents, duty=LATCHED_DUTY, clamp_a=(10e-3, 30e-3)):
-    """Ratio of the coil-end pair's DC current (both coil ends held at
-    VRECT) to the VRECT shunt's, by least squares through zero over the
+    """Ratio of the coil shunt's DC current (with the coil ends where the
+    block run holds them) to the VRECT shunt's, by least squares through zero over the
     points where the VRECT shunt carries between the two clamp currents.
     Below the clamp the VRECT current also holds the fast path's 1.9 kohm,
     which the coil-end pair does not carry."""
