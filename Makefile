@@ -13,7 +13,7 @@ MERGED  := build/extracted/doubler_merged.spice
 PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 .PHONY: setup layout merged model plot frontend bench test pending lock clean
-.PHONY: sweeps points por_mismatch por_100 startup_wave model_sweep plots
+.PHONY: sweeps points por_mismatch por_100 startup_wave field_change_wave model_sweep plots
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -106,6 +106,12 @@ por_100: $(STAMP)
 startup_wave: $(STAMP) merged
 	signoff sim $(CONFIG) startup --corner tt --at amp=0.85 --at heavy=0 -j 1
 	$(VENV)/bin/python scripts/datasheet_plots.py startup
+
+# The run exits non-zero while its coil-end row is missed (signoff/pending);
+# the plot reads each run's own waveform and fails if one is missing.
+field_change_wave: $(STAMP) merged
+	signoff sim $(CONFIG) field_change --corner tt --at amp=0.85 --at heavy=0,1 -j 2 || echo "note: a field_change row is missed"
+	$(VENV)/bin/python scripts/datasheet_plots.py field-change
 
 # The model's error is taken at the transistor points, so it runs after them.
 model_sweep: $(STAMP) $(OSDI) merged points

@@ -160,5 +160,12 @@ end
 if measured < 0.5
   echo "error: a measure failed, so no figure is printed"
 end
+
+* waveform into the run folder for the datasheet's plot, one time column
+set wr_singlescale
+set wr_vecnames
+option numdgt=6
+let vcoil_wave = v(LA) - v(LB)
+wrdata field_change_wave.txt v(VRECT) v(VOUT) v(RST_N) vcoil_wave
 .endc
 .end

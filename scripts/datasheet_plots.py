@@ -9,6 +9,7 @@ and records the POR's mismatch samples from a signoff sim run.
     python3 scripts/datasheet_plots.py efficiency vout por   from committed tables
     python3 scripts/datasheet_plots.py por-collect           after the POR mismatch run
     python3 scripts/datasheet_plots.py startup               after the startup run at tt
+    python3 scripts/datasheet_plots.py field-change          after the field_change runs at tt
 
 Each plot names, in its footer, the run behind every data set and whether it
 comes from the model, the schematic or the extracted core. A table that a plot
@@ -39,6 +40,8 @@ POR_CSV = SWEEPS / "por_mismatch.csv"
 POR_VALUES = ROOT / "build" / "signoff" / "gratwin.sim.por" / "spec" / "values.csv"
 STARTUP_COMMAND = "signoff sim signoff/gratwin.toml startup --corner tt --at amp=0.85 --at heavy=0"
 WAVE_RUNS = ROOT / "build" / "signoff" / "gratwin.sim.startup" / "spec" / "startup"
+CHANGE_COMMAND = "signoff sim signoff/gratwin.toml field_change --corner tt --at amp=0.85 --at heavy=0,1"
+CHANGE_RUNS = ROOT / "build" / "signoff" / "gratwin.sim.field_change" / "spec" / "field_change"
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
@@ -469,12 +472,12 @@ def first_rise(time, values, threshold):
     raise InputError(f"the signal never rises through {threshold} V")
 
 
-def waveform_file(runs=None):
+def waveform_file(runs=None, name="startup_wave.txt", count=1):
     runs = runs or WAVE_RUNS
     folders = sorted(runs.glob("*")) if runs.is_dir() else []
-    if len(folders) != 1:
-        raise InputError(f"expected one run folder under {runs}, found {len(folders)}")
-    return folders[0] / "startup_wave.txt"
+    if len(folders) != count:
+        raise InputError(f"expected {count} run folder(s) under {runs}, found {len(folders)}")
+    return folders[0] / name if count == 1 else [folder / name for folder in folders]
 
 
 def plot_startup():
@@ -501,6 +504,33 @@ def plot_startup():
     save(figure, "startup_wave.png")
 
 
+def plot_field_change():
+    waves = waveform_file(CHANGE_RUNS, "field_change_wave.txt", count=2)
+    figure, axes = plt.subplots(2, 1, figsize=(6, 5.5), sharex=False)
+    for axis, path in zip(axes, waves):
+        heavy = "heavy_1" in path.parent.name
+        wave = read_waveform(path, names=("v(vrect)", "v(vout)", "v(rst_n)", "vcoil_wave"))
+        time = [value*1e6 for value in wave["time"]]
+        axis.plot(time, wave["vcoil_wave"], color="0.75", linewidth=0.3, label="LA - LB")
+        axis.plot(time, wave["v(vrect)"], color="tab:blue", linewidth=0.6, label="VRECT")
+        axis.plot(time, wave["v(vout)"], color="tab:green", linewidth=0.8, label="VOUT")
+        axis.plot(time, wave["v(rst_n)"], color="tab:red", linewidth=0.6, linestyle="--", label="RST_N")
+        axis.axhline(1.95, color="0.4", linewidth=0.6, linestyle="--")
+        title = "heavy range, 1 mA" if heavy else "light range, 50 uA"
+        axis.set_title(f"Field 0.85 to 2.0 V per side and back, 1 us edges, {title}, tt", fontsize=8)
+        axis.set_ylabel("V", fontsize=7)
+        axis.set_ylim(-2.3, 2.3)
+        axis.tick_params(labelsize=6)
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=6, loc="lower right", ncol=4)
+    axes[-1].set_xlabel("time (us)", fontsize=7)
+
+    footer(figure, ["Extracted doubler core (fingers merged), other blocks schematic:",
+                    f"{CHANGE_COMMAND}, commit {revision()}"])
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    save(figure, "field_change_wave.png")
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -511,6 +541,7 @@ ACTIONS = {
     "por": plot_por,
     "por-collect": collect_por,
     "startup": plot_startup,
+    "field-change": plot_field_change,
 }
 
 
