@@ -128,13 +128,26 @@ plots: $(STAMP)
 # ------------------------------------------------------------------------------
 # The script tests, the whole run of each configuration, then the list of what
 # is not met or not built yet. A failure of the tests or of any run fails the
-# target, but every run still goes ahead. The pytest cache is left off to keep
-# the tree clean.
+# target, but every run still goes ahead. The configurations run side by side,
+# each into a log of its own that is printed whole once both have ended. The
+# pytest cache is left off to keep the tree clean.
+
+RUN_LOGS := build/logs
 
 test: $(STAMP) layout merged model
 	status=0; \
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests || status=1; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	mkdir -p $(RUN_LOGS); \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > $(RUN_LOGS)/$$name.log 2>&1; echo $$? > $(RUN_LOGS)/$$name.status ) & \
+	done; \
+	wait; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    cat $(RUN_LOGS)/$$name.log; \
+	    [ "$$(cat $(RUN_LOGS)/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
 	echo; echo "Pending (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status
 

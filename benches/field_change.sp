@@ -14,9 +14,9 @@ field_change: field rise from amp to 2.0 V per side and back, 1 us edges, from a
 .param vstart = {heavy > 0.5 ? 1.24 : 1.33}
 .param amp2   = 2.0
 .param tstep  = {heavy > 0.5 ? 2.5u : 6u}
-.param tback  = {tstep + 7u}
+.param tback  = {tstep + 5u}
 .param follow = 1
-.param tstop  = {tback + 3.5u}
+.param tstop  = {tback + 2.5u}
 
 .include benches/settled.inc
 

@@ -22,7 +22,10 @@ xfield LA LB 0 field amp={amp} ton=0 trise=0.1u amp2=0 tstep=4u tstep_rise=0.2u
 xtop LA LB VRECT VOUT VREF RANGE RST_N 0 gratwin
 xtag VOUT RANGE RST_N 0 tag follow=0 heavy={heavy} iload=1m tload=0.5u tload_off=1
 
-.ic v(VRECT)=1.40 v(VOUT)=1.2
+* The limiter's let-go memory starts discharged, as after a start that never
+* came near the set point; left free, the operating point failed at ss_cold
+* and fell back to a transient from zero.
+.ic v(VRECT)=1.40 v(VOUT)=1.2 v(xtop.xlimiter.xsense.armed)=0
 .save v(VRECT) v(VOUT) v(RST_N)
 .tran 0.2n 5.6u 0 0.2n
 

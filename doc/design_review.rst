@@ -372,7 +372,76 @@ built in signoff/pending.
        resistance) with the active range's figures.
      - heavy bench (rect_voltage, printed unmet); rect_voltage attempt 4.
 
-5. Changes to the architecture
+5. Review of the fourth landing
+-------------------------------
+
+The landing after the active heavy range was reviewed with cases that no row
+judged. Rows 35 to 40 below are the findings that the design review numbers
+30 and 32 to 36, in the same order. Finding 31, the dropout flag under
+mismatch, belongs with the LDO's line steps and is not taken up here.
+
+.. list-table:: Findings on the fourth landing
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - The limiter clamps only at field-on. From 0.85 V per side a field rise
+       to 2.0 V per side with 1 us edges peaked VRECT at 2.11 to 2.41 V,
+       because the amplifier had pulled hold up to VRECT.
+     - Serious
+     - Every pull-up of hold passes a diode of the fast device's type, so
+       below the set point hold rests one Vsg under VRECT and the fast path
+       idles at its onset. The same rise peaks at 1.83 to 1.87 V.
+     - field_change_clamp at every corner in both ranges.
+   * - 36
+     - A ceiling on hold alone cannot meet the clamp from every level, since
+       the fast path's open-loop span is 0.35 to 0.46 V.
+     - Serious
+     - The ceiling follows VRECT, so the span counts from the running level.
+       From just below the set point (1.62 to 1.65 V) the rise still peaks
+       at 1.98 to 2.01 V in the heavy range. The pull-down of hold above the
+       set point is not built.
+     - field_change_clamp; the case from near the set point is listed in
+       signoff/pending (field_rise_near_set_point).
+   * - 37
+     - The LDO breaks the field change's VOUT bounds even with a clean VRECT.
+     - Serious
+     - Not mended here; the LDO's line-step issue takes it up.
+     - field_change prints VOUT and RST_N (signoff/pending,
+       field_change_vout).
+   * - 38
+     - A let-go that follows VRECT's mean fires on the carrier troughs and at
+       field-on.
+     - Serious
+     - The let-go acts 0.1 to 0.17 V below the set point, after a filter of
+       about 300 ns, and only within about 20 us of VRECT having come near
+       the set point, so field-on keeps the hold floor. Its pull-up is held
+       to a few tenths of a uA, so that a rise still outruns hold.
+     - field_change, clamp and limiter_carrier_margin.
+   * - 39
+     - limiter_leakage becomes a mismatch row with its budget spent.
+     - Serious
+     - Each part is budgeted in the limiter note, and the idle fast path is
+       set by the ceiling diode's ratio rather than by the device's
+       threshold.
+     - limiter_leakage_mismatch, 30 samples at every corner.
+   * - 40
+     - The coil ends overstress the bridge while the limiter clamps: 2.76 V
+       across them and a coil end 0.85 V above VRECT in the light range.
+     - Serious
+     - One coil shunt from coil end to coil end takes the coil current, the
+       VRECT shunt is cut to 80 um, and the fast path's load is 5.7 kohm.
+       Both excursions are within 0.24 V; 2.00 to 2.05 V stays across the
+       coil ends, against 1.95 V, after three recorded attempts.
+     - field_change_coil (missed, signoff/pending), field_change_over_rect
+       and field_change_under_vss.
+
+6. Changes to the architecture
 ------------------------------
 
 The fixes above changed the architecture in the places below. Each change
@@ -406,8 +475,17 @@ was checked by the runs named in its row, not by a separate review.
        merged
      - One device a finger made the heavy bench about five times slower
        (row 26).
+   * - The limiter's coil-end shunts to VSS become one coil shunt from coil
+       end to coil end
+     - Shunts to VSS sent the coil current through VSS and out of the low
+       coil end, and the VRECT shunt's current lifted the high coil end above
+       VRECT through the light segment (row 40).
+   * - The limiter's hold node has a ceiling one fast-device Vsg under VRECT
+       in place of being pulled up to VRECT
+     - The fast path is armed at every level below the set point (rows 35 and
+       36), and its idle current is a ratio of the ceiling diode's.
 
-6. Status
+7. Status
 ---------
 
 The state of every row is the results table of the README, from the whole

@@ -231,3 +231,17 @@ check now holds VOUT after 0.25 us within 40 mV of its own mean over the
 last window, and that mean within 10 mV of the window before, as for VRECT.
 The start that section 12 mended, VOUT pulled to 1.07 V by the load ramp,
 is still an error under both this check and the reset check.
+
+## 15 Field change from a settled start
+
+The field_change testbench starts as the efficiency testbenches do, and that start is one file, benches/settled.inc, which heavy, light, points and field_change include. It holds VRECT at its loaded level with the LDO's loop closed and the load present, and pins the bridge, the POR's comparator and release delay and the tag's release timer. The tag follows reset (follow = 1), so it drops its load and RANGE once reset asserts. The start is checked over the 15 carrier periods before the rise against the 15 before them: reset released, SEL in its range, VOUT within 40 mV of its own mean and moving by at most 10 mV, and VRECT moving by at most 10 mV. A start that fails any of these prints an error and no figure.
+
+The first cut checked 20-period windows before a rise at 2 us, so the earlier window began before t = 0 and read a mean of nothing (`signoff sim signoff/gratwin.toml field_change --corner ff_hot --at amp=0.85 --at heavy=0`, schematic limiter). The windows are now 15 periods, the testbench errors if they begin before 0.25 us, and the light range, whose VRECT settles over several microseconds from its start at 1.33 V, rises at 6 us in place of 2.5 us. At ff_hot its VRECT still moved 13 mV in 15 periods with the rise at 4 us.
+
+The clamped window is the last 10 carrier periods before the fall, and the clamp counts as settled when VRECT's mean moves by at most 10 mV against the 10 periods before. The testbench writes VRECT, VOUT, RST_N and the voltage across the coil ends into its run folder for the datasheet's plot.
+
+## 16 Clamping seen at the doubler's output
+
+The carrier and field-step testbenches took at least 0.2 mA out of the doubler as their sign that the limiter clamps. With the coil shunt from coil end to coil end, the coil current is taken before it reaches the bridge, and at 1.3 V per side the doubler delivered 0.14 to 0.19 mA while the shunts carried about 4 mA, so both testbenches refused runs in which the limiter did clamp (`signoff sim signoff/gratwin.toml field_step --corner ss_cold --at amp=1.3 --at heavy=0,1`, schematic). Both now add the coil shunt's current, the mean of its magnitude across the shunt's 0.2 ohm drain strap, to the doubler's output.
+
+The light range's carrier loop then crossed over near 1.2 MHz at 1.3 V per side, below the lowest of the nine tones (2.71 MHz), and the testbench found no crossover. Two tones at 2 and 3 bins of carrier/30 were added below it. They lie 2 and 3 bins from the carrier's DC, so the drift of VRECT in the window leaks into them, and with the window at 4 us, where VRECT was still climbing to the set point, they showed a phase lead of 33 deg at ff_hot. The light range's onset window now starts at 6 us, once the clamp has settled.

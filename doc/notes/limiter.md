@@ -2,73 +2,89 @@
 
 ## 1 Design
 
-The limiter shunts the rectified node (VRECT) and both coil ends to VSS through NMOS devices that share one gate node. The gate is driven by a common-gate PMOS whose source is VRECT and whose gate is a held node (hold), into a 1.9 kohm resistor. A rise of VRECT therefore reaches the shunt gate with one pole only, near 80 MHz, and no bias current is needed for the fast path to act. The gain from VRECT to the shunt gate is about 5 near the clamp level.
+The limiter shunts the rectified node (VRECT) and the coil through NMOS devices that share one gate node (GATE). A coil shunt of 800 um runs from coil end LA to coil end LB, and a VRECT shunt of 80 um runs from VRECT to VSS. Both are nfet_01v8_lvt at 0.18 um, so their currents keep one ratio along the clamp (about 9 at every corner). The coil shunt takes the coil current before it reaches the bridge, so neither VSS nor the light range's 700 ohm PMOS segment carries it.
 
-The DC level is set by a slow loop. A 0.70 divider of VRECT, compensated by MIM capacitors, is compared with VREF by a symmetric OTA in weak inversion, whose output drives the 2 pF hold capacitor. Below the set point the OTA pulls hold up to VRECT, so the fast device has no gate drive and the limiter draws only its bias, divider and amplifier currents. Above the set point it pulls hold down until the shunt takes the surplus current, which holds VRECT near 1.72 V.
+GATE is driven by a common-gate PMOS (the fast device, 160 um at 0.25 um) whose source is VRECT and whose gate is a held node (hold), into 5.7 kohm. A rise of VRECT therefore reaches GATE with one pole only, and the fast path needs no bias current to act.
 
-A follower of VREF puts a floor under hold (VREF less one low-threshold Vgs, behind 100 kohm). At field-on the hold capacitor is discharged, and the follower charges it within nanoseconds, so the fast path is armed with its onset near 1.5 V before the OTA has moved. VRECT therefore first clamps at this static level and then climbs to the set point over about 2 us as the OTA raises hold. With VREF absent the floor and the OTA both release hold towards VSS, the fast path turns fully on and VRECT is held well under 1 V. The OTA and the floor take their bias from a 12 Mohm resistor on VRECT, so nothing depends on the bias block.
+The DC level is set by a slow loop. A 0.70 divider of VRECT, compensated by MIM capacitors, is compared with VREF by a symmetric OTA in weak inversion, whose output drives the 2 pF hold capacitor. Every pull-up of hold passes a diode of the fast device's type and length (the ceiling diode, 120 um), so below the set point hold rests one fast-device Vsg under VRECT, and the fast path idles at its onset with about thirteen times the diode's current. Above the set point the OTA pulls hold down until the shunts take the surplus, which holds VRECT near 1.71 V.
 
-The cell is split into limiter_sense and limiter_shunt, so that the limiter_loop testbench can open the loop at the shunt gate. Its pins are given in the following table.
+A follower of VREF puts a floor under hold (VREF less one low-threshold Vgs, behind 100 kohm). At field-on it charges the hold capacitor within about 0.2 us, so the fast path is armed with its onset near 1.5 V before the OTA has moved. With VREF absent the floor and the OTA both release hold towards VSS, the fast path turns fully on and VRECT is held well under 1 V. The OTA and the floor take their bias from a 12 Mohm resistor on VRECT, so nothing depends on the bias block.
+
+A let-go lifts hold back to its ceiling once VRECT has stayed about 0.1 V below the set point. A current comparator of the OTA's two sides (the reference side against twelve times the sense side) charges a filter node over about 300 ns, which the carrier troughs never last, and a pull-up of a few tenths of a uA then lifts hold, so that a rise of VRECT still outruns it. The let-go is armed by a memory node for about 20 us each time VRECT comes near the set point. At field-on it is therefore off, and hold keeps the floor that arms the fast path. A memory node rather than a latch keeps every DC solution unique, since a latch's operating point landed at its metastable point in one of two runs (section 7).
+
+The cell is split into limiter_sense and limiter_shunt, so that the limiter_loop testbench can open the loop at the shunt gate, and the sense half takes its supply through a 0 V source of its own for the carrier testbench. Its pins are given in the following table.
 
 | Pin | Function |
 |---|---|
-| VRECT | Rectified node, supply of the cell and drain of the main shunt. |
+| VRECT | Rectified node, supply of the cell and drain of the VRECT shunt. |
 | VREF | Reference, gates only. |
-| LA, LB | Coil ends, drains of the coil-end shunts. |
+| LA, LB | Coil ends, the coil shunt's drain and source. |
 | VSS | Ground. |
 
 The cell is drawn below. Device sizes and their reasons are in the netlist.
 
 ```
- VRECT o--+------+-------+---------------+-----------------+
-          |      |       |               |                 |
-        4.2M   1.8p     OTA        xfast pfet 160/0.25   rw_shunt 0.2
-          |      |    in: VREF,    gate on hold            |
- sense  --+------+--> sense        drain on GATE      xshunt nfet 200/0.15
-          |      |    out: hold          |                 |
-        9.75M  0.65p     |        xrgate 1.9k to VSS      VSS
-          |      |     xhold 2p
-         VSS    VSS    to VSS, floor from a VREF follower behind 100k
-
- GATE also drives xshunt_a (LA to VSS) and xshunt_b (LB to VSS), nfet 400/0.15 each.
+ VRECT o--+------+------+------------------+------------------+
+          |      |      |                  |                  |
+        4.2M   1.8p    OTA  --> up --|>|-- hold   xfast pfet 160/0.25   rw 0.2
+          |      |   in: VREF,   ceiling   |     gate on hold        |
+ sense  --+------+-> sense      diode    2 pF    drain on GATE   xshunt nfet_lvt 80/0.18
+          |      |   let-go lifts up       |          |               |
+        9.75M  0.65p  floor: VREF follower, 100k    5.7k to VSS       VSS
+          |      |
+         VSS    VSS
+                                        LA o--- xshunt_coil nfet_lvt 800/0.18 ---o LB
+                                                      gate on GATE
 ```
 
-## 2 Results
+## 2 Armed at every level
 
-Every figure below comes from the schematic. The DC transfer comes from a plain ngspice sweep of the cell alone (VRECT forced, coil ends latched, VREF at 1.2 V behind 10 kohm).
+The field_change testbench starts settled at 0.85 V per side with the range's load, raises the field to 2.0 V per side with 1 us edges, holds it for 4 us after the rise and lowers it again (benches note, section 15). Before the ceiling the amplifier had pulled hold up to about 20 mV under VRECT, which disarmed the fast path, and the rise peaked VRECT at 2.26 V (tt), 2.41 V (ss_cold) and 2.11 V (ff_hot) in the heavy range and 2.40 V in the light range at tt. With the ceiling the fast path idles at its onset at the running level, and the clamp acts within the fast path's open-loop span of 0.4 to 0.45 V of that level.
 
-The DC transfer of the cell alone is given in the following table.
+The figures of `signoff sim signoff/gratwin.toml field_change --corner tt,ss_cold,ff_hot --at amp=0.85 --at heavy=0,1` on commit 8f17125 (schematic limiter, extracted doubler core) are given in the following table. The peak is taken over the rise, hold and fall, and the clamped level over the last 10 carrier periods before the fall.
 
-| Corner | Current at 1.55 V | VRECT at 1 uA | VRECT at 1 mA | VRECT at 25 mA |
-|---|---|---|---|---|
-| tt | 0.40 uA | 1.69 V | 1.71 V | 1.71 V |
-| ss_cold | 0.35 uA | 1.70 V | 1.73 V | 1.74 V |
-| ff_hot | 0.50 uA | 1.68 V | 1.70 V | 1.70 V |
+| Corner | Range | VRECT before the rise | Peak | Clamped level | Across the coil ends | Above VRECT | Below VSS |
+|---|---|---|---|---|---|---|---|
+| tt | light | 1.367 V | 1.866 V | 1.707 V | 2.021 V | 0.095 V | 0.219 V |
+| tt | heavy | 1.232 V | 1.833 V | 1.708 V | 2.050 V | 0.231 V | 0.210 V |
+| ss_cold | light | 1.406 V | 1.852 V | 1.711 V | 2.000 V | 0.091 V | 0.199 V |
+| ss_cold | heavy | 1.239 V | 1.837 V | 1.715 V | 2.022 V | 0.169 V | 0.210 V |
+| ff_hot | light | 1.331 V | 1.866 V | 1.707 V | 2.043 V | 0.101 V | 0.235 V |
+| ff_hot | heavy | 1.215 V | 1.832 V | 1.708 V | 2.006 V | 0.205 V | 0.159 V |
 
-The testbench figures were made with the doubler of the current tree (light segment of 2 um and 16 um). They are given in the following table, at 2.0 V per side for clamp. The limiter_leak and limiter_loop figures come from `signoff sim signoff/gratwin.toml limiter_leak limiter_loop --corner tt,ss_cold,ff_hot`, and the clamp figures from `signoff sim signoff/gratwin.toml clamp --corner tt,ss_cold,ff_hot`, on the clamp testbench that reaches the heavy range at heavy = 1 (Bench failures and their fixes, section 8). All are schematic.
+Because the span counts from the running level, a rise from just below the set point lands higher. From 1.15 V per side in the heavy range (VRECT 1.62 to 1.65 V) the same rise peaks at 2.008, 1.977 and 2.002 V at tt, ss_cold and ff_hot, and from 1.0 V per side in the light range at 1.935 V at tt (work copy of field_change started at 1.62 V, commit f70643d). A pull-down of hold of at least 0.3 V/us above the set point would answer this case, but the amplifier's tens of nA only react about 200 ns after the crossing, and a faster detector needs more bias than the leakage budget of section 4 leaves. The case is listed in signoff/pending.
 
-| Figure | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|
-| limiter_leak.current_ua | 0.404 | 0.349 | 0.500 | at most 1 |
-| limiter_loop.phase_margin, 1 mA | 131.6 deg | 112.8 deg | 154.2 deg | at least 45 |
-| limiter_loop.phase_margin, 25 mA | 54.6 deg | 50.1 deg | 57.4 deg | at least 45 |
-| clamp.vrect_max, heavy 0 | 1.743 V | 1.784 V | 1.725 V | at most 1.95 |
-| clamp.vrect_max, heavy 1 | 1.767 V | 1.784 V | 1.747 V | at most 1.95 |
-| clamp.vrect_mean, heavy 0 | 1.732 V | 1.770 V | 1.711 V | |
-| clamp.vrect_mean, heavy 1 | 1.712 V | 1.743 V | 1.698 V | |
-| clamp.step_vrect_max, heavy 0 | 1.743 V | 1.782 V | 1.726 V | at most 1.95 |
-| clamp.step_vrect_max, heavy 1 | 1.768 V | 1.782 V | 1.748 V | at most 1.95 |
-| clamp.step_overshoot, heavy 0 | 11 mV | 17 mV | 14 mV | |
-| clamp.step_overshoot, heavy 1 | 57 mV | 40 mV | 51 mV | |
-| clamp.vcoil_max, both ranges | 2.677 V | 2.853 V | 2.666 V | at most 1.95 |
-| clamp.over_rect_max, both ranges | 0.971 V | 1.100 V | 0.869 V | at most 0.3 |
-| clamp.under_vss_max, both ranges | 0.645 V | 0.703 V | 0.558 V | at most 0.3 |
+The shunts let go as VRECT falls. In the heavy range VRECT falls at about 2 V/us after the field, and the shunt gate is under 30 mV by 1.46 V, about 100 ns before the let-go's filter has run, so the shunts release on VRECT's fall alone. In the light range VRECT falls at the 50 uA load's rate, and the let-go lifts hold once VRECT is 0.14 V (tt) under the set point. Its threshold is a ratio of weak-inversion currents, so it moves with temperature: about 0.11 V at ss_cold and 0.16 V at ff_hot below the set point, the amplifier's own offset included.
 
-At heavy = 1 the range was reached at 6.75 us (tt), 12.03 us (ss_cold) and 5.13 us (ff_hot). The settled mean is taken in the heavy range, from 14 to 14.5 us, and the peak from field-on includes the change of range while clamping, which raises it by 24 mV at tt and 22 mV at ff_hot. At ss_cold the first clamp at field-on stays the larger. The stress maxima fall in the first microsecond, before reset releases, so they are equal in both ranges. The step overshoot at heavy = 1 is the peak over the heavy range's lower mean. A clamp run (both transients) took 33 to 35 s at heavy = 0 and 125 to 159 s at heavy = 1, on a shared machine.
+## 3 Coil ends while clamping
 
-Three runs of other benches were made with plain ngspice and this cell at tt. The vref_late runs used the doubler before its last change (light segment of 5 um and 40 um), the startup run the current one. In the vref_late deck VRECT peaked at 1.727 V at 2.0 V per side and at 1.431 V at 0.85 V per side, and reset released after VREF came up with VOUT at 1.20 V. The startup deck gave ready_us of 10.9 us at 0.85 V per side. In `signoff sim signoff/gratwin.toml frontend --corner tt --out build/limiter2/frontend` the figure vout_dev is 0.043 V against 0.04 V (section 6).
+While the limiter clamps, the voltage across the coil ends is the clamped VRECT plus both coil ends' excursions. With the VRECT shunt at 200 um and shunts of 400 um from each coil end to VSS, the light range's high coil end sat 0.72 V above VRECT, because the VRECT shunt's current had to pass the 700 ohm light segment. The coil shunt from coil end to coil end now takes the coil current, and the VRECT shunt carries about 0.1 mA at the clamp's gate level. Both excursions are within 0.24 V at every corner in both ranges (section 2). The voltage across the coil ends is 2.00 to 2.05 V against 1.95 V, and three attempts are recorded ("Clamped coil ends, attempt 1" to "attempt 3"). In the heavy range the latch holds for about 5 ns after each current reversal and returns about 20 mA from VRECT, which dips 80 mV, and the fast path then turns the shunts off just as the coil current needs them. A lower set point helps directly but costs limiter_leakage its margin (attempt 3).
 
-## 3 Loop margin at the carrier
+## 4 Leakage budget
+
+The limiter's current with VRECT forced at 1.55 V and the coil ends latched (limiter_leak) is split below, at ff_hot, where it is largest. The parts come from the same operating point on commit 8f17125 (schematic): the fast path's current is the gate voltage over its 5.7 kohm, the shunts' currents are read at their meters and straps, and the let-go's share is the difference against a work copy whose let-go is never armed.
+
+| Part | ff_hot | Notes |
+|---|---|---|
+| Divider, bias, amplifier and floor | 0.54 uA | 24 Mohm bias string, 14 Mohm divider, one tail current |
+| Fast path idling at the hold ceiling | 0.14 uA | about thirteen times the ceiling diode's current |
+| Let-go, armed and at its threshold | 0.14 uA | at 1.55 V the let-go sits at its threshold at ff_hot; 0 when not armed |
+| Coil shunt, 1.55 V across it | 0.06 uA | nfet_01v8_lvt, 800 um |
+| VRECT shunt | 0.01 uA | nfet_01v8_lvt, 80 um |
+| Total | 0.89 uA | limit 1 uA |
+
+At tt and ss_cold the total is 0.52 and 0.41 uA, and the let-go is not at its threshold there. Under 30 mismatch samples at every corner (row limiter_leakage_mismatch) the largest is 0.906 uA at ff_hot (`signoff sim signoff/gratwin.toml limiter_leak --corner tt,ss_cold,ff_hot` on 8f17125). The margin left is about 0.1 uA, so a further bias in this cell needs a part of this budget given back first.
+
+## 5 Loop margin
+
+The limiter_loop testbench (Tian's method, loop opened at the shunt gate, VRECT through 20 ohm, coil ends at VSS) gave the margins below on 8f17125 (schematic). The 5.7 kohm load and the smaller VRECT shunt move the 25 mA crossover from near 100 MHz to 37 to 39 MHz.
+
+| Shunt current | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 mA | 105.4 deg | 89.5 deg | 125.8 deg |
+| 25 mA | 56.4 deg | 53.3 deg | 59.4 deg |
+
+## 6 Loop margin at the carrier
 
 The limiter_loop testbench opens the loop at the shunt gate with VRECT fed through 20 ohm, so it does not see the tuned source, the bridge or the carrier. The limiter_carrier testbench measures the loop where it works, in the whole front end behind the field network, by tone injection. Its figure is held by the project's row limiter_carrier_margin (at least 45 deg, every corner, both ranges).
 
@@ -88,59 +104,40 @@ Field-on ramps to 1.3 V per side over 1 us, where the limiter just clamps with n
 
 The method was checked on a linear loop in a work-folder ngspice deck, not committed: a 1 nF node behind 30 ohm with 20 mA of ripple at twice the carrier and 5 mA at the carrier, closed by a transconductance behind two poles. The tone method gave a crossover of 34.05 MHz and a margin of 57.48 deg, against 34.36 MHz and 57.48 deg from an AC analysis of the same loop. In the front end at tt in the light range, 1 mV tones gave 98.3 and 66.7 deg against 99.4 and 65.5 deg with 2 mV, and at ss_cold in the heavy range 60.7 against 62.6 deg at 2.0 V per side (with the seven-tone set of Bench failures and their fixes, section 9). The tones below the crossover are less certain, because where the loop gain is large the sense node keeps little of the tone. They only have to stay above 1.
 
-The figures from `signoff sim signoff/gratwin.toml limiter_carrier --corner tt,ss_cold,ff_hot` (schematic) are given in the following table.
+The light range's loop crosses over near 1.4 to 2.4 MHz at 1.3 V per side, because there the coil shunt takes the coil current ahead of the bridge and only the small VRECT shunt acts on VRECT. The testbench therefore has two tones below its first one, at 2 and 3 bins of carrier/30, and starts its light-range onset window at 6 us, once the clamp has settled. The figures from `signoff sim signoff/gratwin.toml limiter_carrier --corner tt,ss_cold,ff_hot --at heavy=0,1` (schematic, commit 8f17125, tt at heavy = 1 and every corner at heavy = 0) are given in the following table.
 
-| Corner | Range | Field | VRECT | Shunt current | Crossover | Phase margin |
+| Corner | Range | Field | VRECT | Clamp current | Crossover | Phase margin |
 |---|---|---|---|---|---|---|
-| tt | light | 1.3 V | 1.729 V | 0.58 mA | 7.3 MHz | 98.4 deg |
-| tt | light | 2.0 V | 1.718 V | 3.68 mA | 60.8 MHz | 64.2 deg |
-| tt | heavy | 1.3 V | 1.706 V | 1.37 mA | 35.1 MHz | 122.3 deg |
-| tt | heavy | 2.0 V | 1.708 V | 8.12 mA | 95.6 MHz | 60.0 deg |
-| ss_cold | light | 1.3 V | 1.760 V | 0.56 mA | 9.3 MHz | 88.0 deg |
-| ss_cold | light | 2.0 V | 1.747 V | 3.37 mA | 61.5 MHz | 61.0 deg |
-| ss_cold | heavy | 1.3 V | 1.734 V | 1.39 mA | 20.9 MHz | 96.9 deg |
-| ss_cold | heavy | 2.0 V | 1.739 V | 8.09 mA | 97.7 MHz | 55.6 deg |
-| ff_hot | light | 1.3 V | 1.710 V | 0.50 mA | 4.0 MHz | 97.8 deg |
-| ff_hot | light | 2.0 V | 1.702 V | 3.68 mA | 57.4 MHz | 69.7 deg |
-| ff_hot | heavy | 1.3 V | 1.695 V | 1.57 mA | 22.0 MHz | 81.7 deg |
-| ff_hot | heavy | 2.0 V | 1.696 V | 7.95 mA | 93.1 MHz | 62.0 deg |
+| tt | light | 1.3 V | 1.727 V | 3.9 mA | 1.74 MHz | 76.4 deg |
+| tt | light | 2.0 V | 1.715 V | 24.1 mA | 3.81 MHz | 86.7 deg |
+| ss_cold | light | 1.3 V | 1.739 V | 4.0 mA | 2.29 MHz | 80.1 deg |
+| ss_cold | light | 2.0 V | 1.724 V | 24.4 mA | 4.98 MHz | 85.8 deg |
+| ff_hot | light | 1.3 V | 1.719 V | 3.7 mA | 1.40 MHz | 72.4 deg |
+| ff_hot | light | 2.0 V | 1.711 V | 23.8 mA | 3.16 MHz | 87.3 deg |
+| tt | heavy | 1.3 V | 1.710 V | 3.9 mA | 17.6 MHz | 90.4 deg |
+| tt | heavy | 2.0 V | 1.709 V | 26.3 mA | 50.0 MHz | 57.8 deg |
 
-The shunt current is the doubler's mean output in the window, which includes a few uA for the other blocks. The least margin, 55.6 deg, is in the heavy range at 2.0 V per side and ss_cold, where the loop crosses over near 100 MHz. There the seven-tone set of the bench notes gave 62.6 deg, so the figure is known to within several degrees. At 1.3 V per side the gain near unity is flat over a decade in places (tt, heavy), which makes the crossover frequency uncertain but leaves the phase far from the limit.
+The clamp current is the doubler's output plus the coil shunt's current, which never reaches the doubler's output. The two low tones sit 2 and 3 bins from the carrier's DC, closer than the 6 bins kept from every other harmonic, so a drift of VRECT in the window leaks into them. Before the onset window was moved to 6 us, VRECT was still rising in it at ff_hot, and the two low tones showed a phase lead of 33 deg at the crossover, which the testbench rejects.
 
-## 4 Field step while clamping
+## 7 Failures met
 
-The field_step testbench ramps the field to 1.3 V per side over 1 us with no load, where the limiter already clamps, and then steps it to 2.0 V per side with a 1 ns rise, shaped only by the coil network. In the heavy range the step comes at 13.5 us, after reset release, and the range must be held from 13 us. The light range steps at 4 us. The peak of VRECT is taken from the step to 2 us after it. A run that is in the wrong range, or whose doubler delivers less than 0.2 mA in the 0.5 us before the step, prints an error and no figure. The project's row clamp_step_running holds the peak to 1.95 V.
+**Ceiling diode too small.** The first ceiling diode was 30 um, carrying the floor sink's 44 nA. At 1.55 V the fast device, with five times its width and its drain at 1.55 V against the diode's 0.5 V, conducted ten times more than the ratio, and limiter_leak gave 2.2 to 3.2 uA. The diode is now 120 um and the floor sink an eighth of a bias current.
 
-The figures from `signoff sim signoff/gratwin.toml field_step --corner tt,ss_cold,ff_hot` (schematic) are given in the following table.
+**Let-go that lifts hold without limit.** A let-go switch that lifted hold with tens of uA made hold follow VRECT's rise at the ceiling, so the fast path never left its onset. VRECT peaked at 2.31 V in the field rise and at 2.57 V at field-on. The let-go's pull-up is now a 20 um long PMOS of a few tenths of a uA.
 
-| Corner | Range | VRECT before the step | Current before the step | Peak after the step | Rise | Mean 1.5 to 2 us after |
-|---|---|---|---|---|---|---|
-| tt | light | 1.725 V | 0.57 mA | 1.760 V | 35 mV | 1.731 V |
-| tt | heavy | 1.707 V | 1.06 mA | 1.781 V | 74 mV | 1.713 V |
-| ss_cold | light | 1.769 V | 0.55 mA | 1.790 V | 22 mV | 1.761 V |
-| ss_cold | heavy | 1.735 V | 1.18 mA | 1.793 V | 58 mV | 1.743 V |
-| ff_hot | light | 1.703 V | 0.51 mA | 1.753 V | 51 mV | 1.712 V |
-| ff_hot | heavy | 1.696 V | 1.39 mA | 1.755 V | 59 mV | 1.699 V |
+**Latch for the let-go's arming.** A cross-coupled latch armed the let-go. Its operating point in the limiter_leak testbench landed at the metastable point in a run outside the sign-off command (7.40 uA) and in its proper state in the sign-off run (0.80 uA), and at field-on it was set through the coupling of its input within 0.1 us. A memory node charged near the set point and discharged over about 20 us replaced it.
 
-The row is met with at least 157 mV to spare, so the limiter was not changed for it. While the limiter clamps, the amplifier holds hold below VRECT by the fast device's gate drive, so the fast path is armed and answers the step at once. The slow loop only settles the level afterwards.
+**Let-go threshold too far below the set point.** With the reference side against twenty times the sense side, the let-go acted 0.165 V below the set point at tt and about 0.2 V at ff_hot, later than the shunts let go on their own. The ratio is now twelve.
 
-A step from a field where the limiter is idle was run once, outside the rows, with a work-folder copy of the field_step deck that drops its clamping check (schematic). The field came on at 0.85 V per side in the light range and stepped to 2.0 V per side with a 1 ns rise at 4 us. VRECT was still rising at the step (1.186, 1.050 and 1.227 V at tt, ss_cold and ff_hot), below the set point, where the fast path is off. It peaked at 1.775, 1.818 and 1.793 V, under 1.95 V. The voltage across the coil ends reached 3.07, 3.08 and 3.03 V, more than in the clamp testbench.
+**Hold capacitor of 4 pF.** A 4 pF hold cut the coupling of VRECT's rise into hold and took about 35 mV off the light range's peak, but the amplifier then took more than 4 us to bring the clamp to its set point at field-on, and the carrier testbench's onset window found VRECT 65 mV low and still rising. With the coil shunt the peak has 80 mV of margin, so hold is back at 2 pF.
 
-## 5 Coil-end stress
+**Coil shunt out of the doubler's output.** The carrier and field-step testbenches took 0.2 mA out of the doubler as their sign that the limiter clamps. The coil shunt takes the coil current ahead of the bridge, so at 1.3 V per side the doubler delivered only 0.14 to 0.19 mA while the shunts carried about 4 mA. Both testbenches now add the coil shunt's current, read across its 0.2 ohm drain strap.
 
-The project's rows coil_stress, coil_over_rect and coil_under_vss are still missed, at 2.853, 1.100 and 0.703 V at ss_cold (section 2). Three attempts are recorded, and the best figures at ss_cold came from the last variant of attempt 3, a coil-end overshoot clamp: 2.710, 1.100 and 0.420 V. That clamp was taken out again (section 6). The records are "Coil-end stress, attempt 1: stronger bridge conduction and coil-end clamps", "Coil-end stress, attempt 2: coil-end overshoot clamp on its own gate" and "Coil-end stress, attempt 3: coil-end clamps referenced to the held node and to VRECT".
+**Coil and VRECT shunts of different types.** With a standard VRECT shunt beside the low-threshold coil shunt, their ratio rose from 9 in the clamp to 17 to 21 below it, and the model's fit refused it (model note). Both are now nfet_01v8_lvt at 0.18 um.
 
-Waveforms of the clamp testbench at ss_cold place the stress in three intervals. They are given in the following table (light range, 2.0 V per side, schematic, a work-folder copy of the clamp deck's ramp run that writes its waveforms).
+**Coil-end shunts to VSS beside the coil shunt.** Shunts of 400 um from each coil end to VSS held the low end near VSS and made the coil shunt a hard current sink, so the bridge took the crest of the coil current and the high end rose 0.42 to 0.48 V above VRECT (2.26 to 2.31 V across). They were dropped.
 
-| Time from field-on | VRECT | Largest figure in the interval | Shunt gate |
-|---|---|---|---|
-| 0.6 to 0.7 us | 0.75 V | 1.100 V above VRECT, 0.703 V below VSS | 0.05 V |
-| 0.8 to 0.9 us | 1.46 V | 2.853 V across the coil ends | 0.2 to 0.7 V |
-| 1.5 to 3 us | 1.69 to 1.76 V | 0.85 V above VRECT, 2.76 V across the coil ends | 0.87 V |
-
-The first two come before the fast path is armed, and the third is the clamped state of the light range. A coil-end clamp that senses the coil end against VRECT can only hold the high coil end one sense threshold above VRECT, and the voltage across the coil ends is then the clamped VRECT plus that threshold plus the low end's excursion. With VRECT near 1.72 to 1.78 V, 1.95 V across the coil ends leaves under 0.25 V for both, which no clamp tried could give. Holding the coil ends within 0.3 V of the rails during the first microsecond needs strong conduction from the coil ends into VRECT and VSS before VRECT exists, which is a change of the bridge rather than of the limiter ("Coil-end stress, attempt 1", section 4).
-
-## 6 Failures met
+The failures of the earlier cell follow.
 
 **Loop unstable at 25 mA (first design).** The first limiter compared the divided VRECT with VREF in weak inversion and drove the shunt through two mirrors. Each stage put a pole below 20 MHz, the loop crossed over near 6 MHz with 235 degrees of phase shift, and VRECT relaxed at the carrier rate with 0.4 to 0.9 V of ripple and peaks of 2.2 V. An ideal shunt of 0.5 A/V above 1.7 V in the same clamp deck held VRECT at 1.737 V, so the fix was a fast proportional path with the accurate loop kept for the DC level. That is the present design.
 
@@ -164,6 +161,6 @@ The first two come before the fast path is armed, and the third is the clamped s
 
 **Ripple in the whole front end.** With the earlier doubler, at 1.3 V per side with the heavy range and 1 mA, VRECT ripples between 1.60 and 1.74 V at twice the carrier and VOUT ripples between 1.158 and 1.221 V. With the shunt devices removed from the same deck VRECT ripples between 1.66 and 1.83 V and VOUT between 1.154 and 1.232 V, so the ripple comes from the bridge returning charge in the heavy range and reaches VOUT through the LDO. The limiter reduces it slightly.
 
-## 7 Not done
+## 8 Not done
 
-The whole sign-off run `signoff run signoff/gratwin.toml -j 2` (schematic) was made again on the committed cell with the three new testbenches, and ended SIGNOFF OPEN. Every failed item there is on the pending list (rect_voltage, model_agreement, brownout and the three coil-end rows), and its figures for the new rows equal those of sections 2 to 4. The run took 38 minutes at two simulations at a time on a shared machine. The new testbenches have no mismatch run, and the crossing corners (sf, fs, and ss and ff at the other temperature) have not been run on them. The step from an idle limiter was run only in the light range and from an unsettled start (section 4), and no row covers it. No mismatch run has been made of the set point.
+The pull-down of hold above the set point (section 2) is not built, and the rise from just below the set point is listed. The coil ends still see 2.00 to 2.05 V while clamping (section 3). The field-on stress rows (coil_stress, coil_over_rect, coil_under_vss) are set in the first microsecond, before the limiter has a gate, and the coil shunt, which conducts no current below VSS as the shunts to VSS did, raised the excursion below VSS at field-on from 0.70 to 0.83 V at ss_cold. The new limiter has no crossing-corner runs.

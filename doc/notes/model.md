@@ -19,7 +19,9 @@ In the released mode the bridge lets the coil ends go between conduction interva
 
 The heavy range can take either of two forms, which its loaded block runs choose. In the latched form (the present bridge) the loaded points lie under the latched bound and the heavy range is the latched mode. In the non-latching form, which the active heavy range is meant to give, the loaded points lie above that bound, and the heavy range is the released mode fitted through them, an ideal ratio with a series resistance (rpk) and a small drop (vpk). The bench prints the form as param_nonlatching (0 or 1). A mix of the two, one loaded point on each side of the bound, is an error.
 
-The limiter's VRECT shunt is its DC current against VRECT, I = gclamp nclamp ln(1 + exp((VRECT - vclamp)/nclamp)), exponential below the clamp and straight above it. The two coil-end shunts share the VRECT shunt's gate and are each twice its width, so with a coil end at VRECT the pair carries kcoil times the VRECT shunt's current (3.91 at tt). In a latched bridge each coil end is high for half the period, and a coil-end shunt draws power only then. The model therefore draws coil_duty kcoil I (coil_duty 0.5) across the coil ends, made one way by a tanh of V(LA, LB) over 10 mV, so the source delivers that current on top of the doubler's. In a transistor run of the top cell at 1.3 V per side, 1 mA and tt (work copy with meters on the shunts' drains, extracted core, last 20 periods) the two coil-end shunts carry 1.47 mA on average while their coil ends are high, against 0.70 mA in the VRECT shunt, a ratio of 2.09 against the model's 1.96. The gate swings from 0.20 to 0.77 V with the VRECT ripple, and a coil-end shunt's current peaks at 6.5 mA at its crest, so the shunts conduct near the clamp region's ratio although the averaged VRECT shunt current is small. The field enters through the source equivalent and VRECT alone.
+The limiter's VRECT shunt is its DC current against VRECT, I = gclamp nclamp ln(1 + exp((VRECT - vclamp)/nclamp)), exponential below the clamp and straight above it. The coil shunt runs from coil end to coil end, shares the VRECT shunt's gate and is the same device type at ten times its width, so with one coil end at VRECT and the other at VSS, as the latched bridge holds them, it carries kcoil times the VRECT shunt's current (9.06 at tt). It sees VRECT across it in both half-cycles, so the model draws coil_duty kcoil I (coil_duty 1) across the coil ends, signed by a tanh of V(LA, LB) over 10 mV, and the source delivers that current on top of the doubler's. The field enters through the source equivalent and VRECT alone.
+
+Before the coil shunt the limiter had a shunt from each coil end to VSS, twice the VRECT shunt's width each, which conducted only while its coil end was high (kcoil 3.91, coil_duty 0.5). In a transistor run of that top cell at 1.3 V per side, 1 mA and tt (work copy with meters on the shunts' drains, extracted core, last 20 periods) the two shunts carried 1.47 mA on average while their coil ends were high, against 0.70 mA in the VRECT shunt, a ratio of 2.09 against the model's 1.96. The model's error figures at 1.3 and 2.0 V per side below were made with that limiter, and the model sweep has not been rerun with the coil shunt.
 
 The LDO delivers VOUT = min(V(VREF) + voffset - rout I, VRECT - vdropout - rdropout I), joined by a softplus over 1 mV, and the blocks on VRECT besides the doubler and the limiter (ldo, por, bias, range_shift) draw iq + gq (VRECT - 1.4 V). VOUT is a voltage-defined branch because a current-defined minimum did not converge at ss_cold (section 7).
 
@@ -35,8 +37,8 @@ The table below lists the block runs and what each gives.
 | vpk, rpk, gpk (heavy range) | The same runs (non-latching form) | As the light range's, through the 0.5 and 1.5 mA points. |
 | vpk, rpk, gpk (light range) | Core, light range, no load and 70 uA (the doubler's delivery with 50 uA on VOUT) | Line through the two points of (4/pi) V(LA, LB) - VRECT against I. gpk: (Iin - (4/pi) I)/V(LA, LB) at 70 uA. |
 | latched, released | The no-load point of each range | Released when VRECT lies above V(LA, LB), the latched bound. The light range's latched mode is not characterised. |
-| gclamp, vclamp, nclamp | Limiter alone, VRECT swept from 1.2 to 2.0 V in 2 mV steps, each coil end held at VRECT through its own meter | VRECT shunt current (VRECT supply less the coil-end meters): straight line through the points between 10 and 30 mA, then nclamp from the voltage where the sweep crosses 1 uA. |
-| kcoil, coil_duty | The same sweep, coil-end meters | kcoil: least-squares ratio through zero of the coil-end pair's current to the VRECT shunt's, over the points where the latter carries 10 to 30 mA. coil_duty: 0.5, the latched bridge's half period. |
+| gclamp, vclamp, nclamp | Limiter alone, VRECT swept from 1.2 to 2.0 V in 0.5 mV steps, LA held at VRECT through a meter and LB at VSS | VRECT shunt current (VRECT supply less LA's meter): straight line through the points between 10 and 30 mA, then nclamp from the voltage where the sweep crosses 1 uA. The fine step is needed because the loop's DC gain puts the whole clamp within about 10 mV. |
+| kcoil, coil_duty | The same sweep, LA's meter | kcoil: least-squares ratio through zero of the coil shunt's current to the VRECT shunt's, over the points where the latter carries 10 to 30 mA. coil_duty: 1, since the coil shunt sees VRECT across it in both half-cycles. |
 | nonlatching | The heavy range's loaded points (0.5 and 1.5 mA) | 1 when both lie above the latched bound, 0 when neither does. |
 | voffset, rout | ldo, por, bias, range_shift with VRECT forced at 1.55 V, no load and 1 mA | VOUT at no load less VREF, and the VOUT drop over 1 mA. |
 | vdropout, rdropout | The same, VRECT at 1.14 V, 0.5 and 1 mA | Line of VRECT - VOUT against the load. |
@@ -44,7 +46,7 @@ The table below lists the block runs and what each gives.
 
 The heavy range's core runs with no load and at 50 uA decide whether that range has a released mode, and print their figures, but fit no value.
 
-The parameters at each corner are given below, from the model bench runs of scripts/model_sweep.py on commit 5c564e7 (they are also written at the head of doc/sweeps/model_sweep.csv).
+The parameters at each corner are given below, from the model bench runs of scripts/model_sweep.py on commit 5c564e7 (they are also written at the head of doc/sweeps/model_sweep.csv). The limiter's rows are those of the earlier limiter; with the coil shunt the model bench (`signoff sim signoff/gratwin.toml model --corner tt,ss_cold,ff_hot` on commit 8f17125) gives gclamp 3.189, 1.400 and 7.139 S, vclamp 1.7019, 1.7079 and 1.7063 V, nclamp 7.69, 6.88 and 9.82 mV, and kcoil 9.059, 9.009 and 9.093 at tt, ss_cold and ff_hot, with coil_duty 1.
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
@@ -132,6 +134,8 @@ Efficiency at no load is that of the quiescent current alone, and above about 1.
 
 | Failure | Cause | Fix |
 |---|---|---|
+| The limiter sweep had one point between 10 and 30 mA at ff_hot, so the clamp's line could not be fitted (model bench on the limiter with the hold ceiling). | The loop's DC gain takes the VRECT shunt from 30 uA to 60 mA within 20 mV, and the sweep stepped 2 mV. | The sweep steps 0.5 mV. |
+| With LB held at VSS, the fit refused the coil shunt: it carried 17 to 21 times the VRECT shunt's current below the clamp against 9.2 in it (model bench on the limiter with the coil shunt and a standard VRECT shunt). | A low-threshold coil shunt beside a standard VRECT shunt conducts relatively more at a low gate. | The VRECT shunt is the coil shunt's type and length, and the ratio stays near 9. |
 | The model's operating point failed at ss_cold (`signoff sim signoff/gratwin.toml model --corner ss_cold`, model). | The LDO's pass current was a smooth minimum of two currents with a 2 uA width. With rdropout of 32.9 ohm the regulating and dropout branches cross right at 1 mA, and Newton iteration did not settle on the sharp corner. | VOUT is now a voltage-defined branch, the smooth minimum of the two output levels over 1 mV. |
 | The limiter's DC sweep gave 222 mA at 1.74 V (model bench at tt, schematic limiter). | With one coil end tied to VRECT the 400 um coil-end shunt conducted straight from the forced supply. In the circuit it is fed through the source network. | Each coil end now has its own meter, and the VRECT shunt's current is the supply's less the coil-end meters. |
 | The model was 40 to 58 points high at 1.3 and 2.0 V per side (model sweep against the transistor points, tt). | The coil-end shunts were not in the model, and at those fields they take more clamp current than the VRECT shunt. | The coil-end current across the input (section 1). |
