@@ -418,10 +418,14 @@ mismatch, belongs with the LDO's line steps and is not taken up here.
      - A let-go that follows VRECT's mean fires on the carrier troughs and at
        field-on.
      - Serious
-     - The let-go acts 0.1 to 0.17 V below the set point, after a filter of
-       about 300 ns, and only within about 20 us of VRECT having come near
-       the set point, so field-on keeps the hold floor. Its pull-up is held
-       to a few tenths of a uA, so that a rise still outruns hold.
+     - The let-go acts about 0.13 V below the set point at tt (0.16 V at
+       ff_hot), after a filter node that takes at least 300 ns, and only
+       within about 20 us of VRECT having come near the set point, so
+       field-on keeps the hold floor. Its pull-up is held to a few tenths of
+       a uA, so that a rise still outruns hold. In the field_change runs the
+       shunts let go on VRECT's fall first (gate under 40 mV at 1.57 V in the
+       light range, 1.37 V in the heavy range, tt), and the let-go lifts hold
+       1.1 to 1.5 us later.
      - field_change, clamp and limiter_carrier_margin.
    * - 39
      - limiter_leakage becomes a mismatch row with its budget spent.
@@ -489,17 +493,22 @@ was checked by the runs named in its row, not by a separate review.
 ---------
 
 The state of every row is the results table of the README, from the whole
-sign-off run named there (commit f61ab51, the doubler's rows on its extracted
-core). In brief, for rows 18 to 27: field_loss is missed at 1.064 V (ff_hot)
-after four recorded attempts; brownout, reset_held at every amplitude and
-range, clamp at heavy = 1, clamp_step_running and limiter_carrier_margin are
-met; light_efficiency is met with its worst at ff_hot; rect_voltage is
-printed unmet and is binding; the model (row 22) meets model_agreement at
-every corner, and the datasheet gives both efficiency figures (row 27). For
-rows 28 to 34: heavy_mismatch is met in all 30 samples (83.587 % at worst,
-sigma 0.037 points); the POR is not recentred and its 100-sample run is
-recorded; the active heavy range's own rows are not built, and its attempt
-and analysis are recorded; the regulation rows hold at fs and -40 C. Rows 1
+sign-off run named there (commit a11e3b1, the doubler's rows on its extracted
+core, the limiter and the other blocks from their schematics). In brief, for
+rows 18 to 27: field_loss is missed at 1.0635 V (ff_hot) after four recorded
+attempts; brownout, reset_held at every amplitude and range, clamp at heavy =
+1, clamp_step_running and limiter_carrier_margin are met; light_efficiency is
+met with its worst at ff_hot; rect_voltage is printed unmet and the locked
+limits carry it as out of reach again; the model (row 22) meets
+model_agreement at every corner, and the datasheet gives both efficiency
+figures (row 27). For rows 28 to 34: heavy_mismatch is met in all 30 samples;
+the POR is not recentred and its 100-sample run is recorded; the active heavy
+range is withdrawn, and its attempt and analysis are recorded; the regulation
+rows hold at fs and -40 C. For rows 35 to 40: field_change_clamp,
+field_change_over_rect, field_change_under_vss and limiter_leakage_mismatch
+are met at every corner in both ranges; field_change_coil is missed at
+2.054 V after three recorded attempts; the rise from just below the set point
+and the LDO's part of the field change are listed in signoff/pending. Rows 1
 to 17 and the cases of section 2 keep the state given in the README's table;
 case 3 of section 2 is covered by limiter_carrier_margin and
 clamp_step_running.

@@ -10,7 +10,7 @@ The DC level is set by a slow loop. A 0.70 divider of VRECT, compensated by MIM 
 
 A follower of VREF puts a floor under hold (VREF less one low-threshold Vgs, behind 100 kohm). At field-on it charges the hold capacitor within about 0.2 us, so the fast path is armed with its onset near 1.5 V before the OTA has moved. With VREF absent the floor and the OTA both release hold towards VSS, the fast path turns fully on and VRECT is held well under 1 V. The OTA and the floor take their bias from a 12 Mohm resistor on VRECT, so nothing depends on the bias block.
 
-A let-go lifts hold back to its ceiling once VRECT has stayed about 0.1 V below the set point. A current comparator of the OTA's two sides (the reference side against twelve times the sense side) charges a filter node over about 300 ns, which the carrier troughs never last, and a pull-up of a few tenths of a uA then lifts hold, so that a rise of VRECT still outruns it. The let-go is armed by a memory node for about 20 us each time VRECT comes near the set point. At field-on it is therefore off, and hold keeps the floor that arms the fast path. A memory node rather than a latch keeps every DC solution unique, since a latch's operating point landed at its metastable point in one of two runs (section 7).
+A let-go lifts hold back to its ceiling once VRECT has stayed about 0.1 V below the set point. A current comparator of the OTA's two sides (the reference side against twelve times the sense side) charges a filter node over at least 300 ns, which the carrier troughs never last, and longer just past the threshold, and a pull-up of a few tenths of a uA then lifts hold, so that a rise of VRECT still outruns it. The let-go is armed by a memory node for about 20 us each time VRECT comes near the set point. At field-on it is therefore off, and hold keeps the floor that arms the fast path. A memory node rather than a latch keeps every DC solution unique, since a latch's operating point landed at its metastable point in one of two runs (section 7).
 
 The cell is split into limiter_sense and limiter_shunt, so that the limiter_loop testbench can open the loop at the shunt gate, and the sense half takes its supply through a 0 V source of its own for the carrier testbench. Its pins are given in the following table.
 
@@ -41,20 +41,20 @@ The cell is drawn below. Device sizes and their reasons are in the netlist.
 
 The field_change testbench starts settled at 0.85 V per side with the range's load, raises the field to 2.0 V per side with 1 us edges, holds it for 4 us after the rise and lowers it again (benches note, section 15). Before the ceiling the amplifier had pulled hold up to about 20 mV under VRECT, which disarmed the fast path, and the rise peaked VRECT at 2.26 V (tt), 2.41 V (ss_cold) and 2.11 V (ff_hot) in the heavy range and 2.40 V in the light range at tt. With the ceiling the fast path idles at its onset at the running level, and the clamp acts within the fast path's open-loop span of 0.4 to 0.45 V of that level.
 
-The figures of `signoff sim signoff/gratwin.toml field_change --corner tt,ss_cold,ff_hot --at amp=0.85 --at heavy=0,1` on commit 8f17125 (schematic limiter, extracted doubler core) are given in the following table. The peak is taken over the rise, hold and fall, and the clamped level over the last 10 carrier periods before the fall.
+The figures of the whole run of `.ci/run` on a fresh clone of commit a11e3b1 (schematic limiter, extracted doubler core) are given in the following table. The peak is taken over the rise, hold and fall, and the clamped level and the coil-end figures over the last 10 carrier periods before the fall.
 
 | Corner | Range | VRECT before the rise | Peak | Clamped level | Across the coil ends | Above VRECT | Below VSS |
 |---|---|---|---|---|---|---|---|
-| tt | light | 1.367 V | 1.866 V | 1.707 V | 2.021 V | 0.095 V | 0.219 V |
-| tt | heavy | 1.232 V | 1.833 V | 1.708 V | 2.050 V | 0.231 V | 0.210 V |
-| ss_cold | light | 1.406 V | 1.852 V | 1.711 V | 2.000 V | 0.091 V | 0.199 V |
-| ss_cold | heavy | 1.239 V | 1.837 V | 1.715 V | 2.022 V | 0.169 V | 0.210 V |
-| ff_hot | light | 1.331 V | 1.866 V | 1.707 V | 2.043 V | 0.101 V | 0.235 V |
-| ff_hot | heavy | 1.215 V | 1.832 V | 1.708 V | 2.006 V | 0.205 V | 0.159 V |
+| tt | light | 1.367 V | 1.866 V | 1.709 V | 2.023 V | 0.095 V | 0.219 V |
+| tt | heavy | 1.232 V | 1.833 V | 1.710 V | 2.054 V | 0.236 V | 0.212 V |
+| ss_cold | light | 1.406 V | 1.852 V | 1.713 V | 2.002 V | 0.090 V | 0.198 V |
+| ss_cold | heavy | 1.239 V | 1.837 V | 1.717 V | 2.027 V | 0.169 V | 0.215 V |
+| ff_hot | light | 1.331 V | 1.866 V | 1.709 V | 2.044 V | 0.101 V | 0.234 V |
+| ff_hot | heavy | 1.215 V | 1.832 V | 1.710 V | 2.008 V | 0.207 V | 0.159 V |
 
 Because the span counts from the running level, a rise from just below the set point lands higher. From 1.15 V per side in the heavy range (VRECT 1.62 to 1.65 V) the same rise peaks at 2.008, 1.977 and 2.002 V at tt, ss_cold and ff_hot, and from 1.0 V per side in the light range at 1.935 V at tt (work copy of field_change started at 1.62 V, commit f70643d). A pull-down of hold of at least 0.3 V/us above the set point would answer this case, but the amplifier's tens of nA only react about 200 ns after the crossing, and a faster detector needs more bias than the leakage budget of section 4 leaves. The case is listed in signoff/pending.
 
-The shunts let go as VRECT falls. In the heavy range VRECT falls at about 2 V/us after the field, and the shunt gate is under 30 mV by 1.46 V, about 100 ns before the let-go's filter has run, so the shunts release on VRECT's fall alone. In the light range VRECT falls at the 50 uA load's rate, and the let-go lifts hold once VRECT is 0.14 V (tt) under the set point. Its threshold is a ratio of weak-inversion currents, so it moves with temperature: about 0.11 V at ss_cold and 0.16 V at ff_hot below the set point, the amplifier's own offset included.
+The shunts let go as VRECT falls. With hold near 0.80 V while clamping, the shunt gate is under 40 mV once VRECT has fallen to about 1.57 V in the light range and 1.37 V in the heavy range (tt, the run of the table above, with the limiter's nodes saved in a rerun of its own deck), so in both ranges the shunts let go on VRECT's fall before the let-go has acted. The let-go then lifts hold to its ceiling about 1.1 us (light) and 1.5 us (heavy) after VRECT has passed its threshold, which leaves the fast path at its onset for the next rise. The threshold is a ratio of weak-inversion currents, about 0.13 V under the set point at tt by that ratio, and it moves with temperature. At ff_hot limiter_leak's 1.55 V, 0.16 V under that corner's set point, sits at it (section 4). The amplifier's own offset moves the set point and the threshold together. The let-go's filter node charges with the margin past the threshold, so just past it the let-go takes over a microsecond.
 
 ## 3 Coil ends while clamping
 
@@ -73,16 +73,16 @@ The limiter's current with VRECT forced at 1.55 V and the coil ends latched (lim
 | VRECT shunt | 0.01 uA | nfet_01v8_lvt, 80 um |
 | Total | 0.89 uA | limit 1 uA |
 
-At tt and ss_cold the total is 0.52 and 0.41 uA, and the let-go is not at its threshold there. Under 30 mismatch samples at every corner (row limiter_leakage_mismatch) the largest is 0.906 uA at ff_hot (`signoff sim signoff/gratwin.toml limiter_leak --corner tt,ss_cold,ff_hot` on 8f17125). The margin left is about 0.1 uA, so a further bias in this cell needs a part of this budget given back first.
+At tt and ss_cold the total is 0.52 and 0.41 uA, and the let-go is not at its threshold there. Under 30 mismatch samples at every corner (row limiter_leakage_mismatch) the largest is 0.906 uA at ff_hot (the whole run on a11e3b1, which gave the same 0.522, 0.409 and 0.890 uA at the corners). The margin left is about 0.1 uA, so a further bias in this cell needs a part of this budget given back first.
 
 ## 5 Loop margin
 
-The limiter_loop testbench (Tian's method, loop opened at the shunt gate, VRECT through 20 ohm, coil ends at VSS) gave the margins below on 8f17125 (schematic). The 5.7 kohm load and the smaller VRECT shunt move the 25 mA crossover from near 100 MHz to 37 to 39 MHz.
+The limiter_loop testbench (Tian's method, loop opened at the shunt gate, VRECT through 20 ohm, coil ends at VSS) gave the margins below in the same run. The 5.7 kohm load and the smaller VRECT shunt move the 25 mA crossover from near 100 MHz to 32 to 36 MHz.
 
 | Shunt current | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 1 mA | 105.4 deg | 89.5 deg | 125.8 deg |
-| 25 mA | 56.4 deg | 53.3 deg | 59.4 deg |
+| 1 mA | 111.1 deg | 91.8 deg | 137.2 deg |
+| 25 mA | 59.6 deg | 53.3 deg | 65.4 deg |
 
 ## 6 Loop margin at the carrier
 
@@ -104,18 +104,24 @@ Field-on ramps to 1.3 V per side over 1 us, where the limiter just clamps with n
 
 The method was checked on a linear loop in a work-folder ngspice deck, not committed: a 1 nF node behind 30 ohm with 20 mA of ripple at twice the carrier and 5 mA at the carrier, closed by a transconductance behind two poles. The tone method gave a crossover of 34.05 MHz and a margin of 57.48 deg, against 34.36 MHz and 57.48 deg from an AC analysis of the same loop. In the front end at tt in the light range, 1 mV tones gave 98.3 and 66.7 deg against 99.4 and 65.5 deg with 2 mV, and at ss_cold in the heavy range 60.7 against 62.6 deg at 2.0 V per side (with the seven-tone set of Bench failures and their fixes, section 9). The tones below the crossover are less certain, because where the loop gain is large the sense node keeps little of the tone. They only have to stay above 1.
 
-The light range's loop crosses over near 1.4 to 2.4 MHz at 1.3 V per side, because there the coil shunt takes the coil current ahead of the bridge and only the small VRECT shunt acts on VRECT. The testbench therefore has two tones below its first one, at 2 and 3 bins of carrier/30, and starts its light-range onset window at 6 us, once the clamp has settled. The figures from `signoff sim signoff/gratwin.toml limiter_carrier --corner tt,ss_cold,ff_hot --at heavy=0,1` (schematic, commit 8f17125, tt at heavy = 1 and every corner at heavy = 0) are given in the following table.
+The light range's loop crosses over near 1.4 to 2.4 MHz at 1.3 V per side, because there the coil shunt takes the coil current ahead of the bridge and only the small VRECT shunt acts on VRECT. The testbench therefore has two tones below its first one, at 2 and 3 bins of carrier/30, and starts its light-range onset window at 6 us, once the clamp has settled. The figures of the same run (schematic limiter, extracted core) are given in the following table.
 
 | Corner | Range | Field | VRECT | Clamp current | Crossover | Phase margin |
 |---|---|---|---|---|---|---|
-| tt | light | 1.3 V | 1.727 V | 3.9 mA | 1.74 MHz | 76.4 deg |
-| tt | light | 2.0 V | 1.715 V | 24.1 mA | 3.81 MHz | 86.7 deg |
-| ss_cold | light | 1.3 V | 1.739 V | 4.0 mA | 2.29 MHz | 80.1 deg |
-| ss_cold | light | 2.0 V | 1.724 V | 24.4 mA | 4.98 MHz | 85.8 deg |
-| ff_hot | light | 1.3 V | 1.719 V | 3.7 mA | 1.40 MHz | 72.4 deg |
-| ff_hot | light | 2.0 V | 1.711 V | 23.8 mA | 3.16 MHz | 87.3 deg |
-| tt | heavy | 1.3 V | 1.710 V | 3.9 mA | 17.6 MHz | 90.4 deg |
-| tt | heavy | 2.0 V | 1.709 V | 26.3 mA | 50.0 MHz | 57.8 deg |
+| tt | light | 1.3 V | 1.727 V | 3.75 mA | 2.14 MHz | 78.8 deg |
+| tt | light | 2.0 V | 1.714 V | 23.3 mA | 4.75 MHz | 85.7 deg |
+| tt | heavy | 1.3 V | 1.708 V | 3.84 mA | 17.5 MHz | 75.4 deg |
+| tt | heavy | 2.0 V | 1.706 V | 26.1 mA | 48.7 MHz | 53.1 deg |
+| ss_cold | light | 1.3 V | 1.739 V | 3.92 mA | 2.94 MHz | 82.9 deg |
+| ss_cold | light | 2.0 V | 1.723 V | 23.5 mA | 6.56 MHz | 84.3 deg |
+| ss_cold | heavy | 1.3 V | 1.717 V | 4.47 mA | 21.3 MHz | 80.1 deg |
+| ss_cold | heavy | 2.0 V | 1.714 V | 26.5 mA | 55.0 MHz | 48.5 deg |
+| ff_hot | light | 1.3 V | 1.719 V | 3.59 mA | 1.69 MHz | 75.1 deg |
+| ff_hot | light | 2.0 V | 1.711 V | 23.0 mA | 3.89 MHz | 86.6 deg |
+| ff_hot | heavy | 1.3 V | 1.708 V | 4.55 mA | 18.9 MHz | 73.9 deg |
+| ff_hot | heavy | 2.0 V | 1.707 V | 26.3 mA | 43.2 MHz | 55.8 deg |
+
+The least margin, 48.5 deg in the heavy range at 2.0 V per side and ss_cold, is 6 deg under the earlier cell's 54.6 deg there, because the fast path's 5.7 kohm load and the coil shunt's gate lower the gate pole. It meets the row with 3.5 deg to spare.
 
 The clamp current is the doubler's output plus the coil shunt's current, which never reaches the doubler's output. The two low tones sit 2 and 3 bins from the carrier's DC, closer than the 6 bins kept from every other harmonic, so a drift of VRECT in the window leaks into them. Before the onset window was moved to 6 us, VRECT was still rising in it at ff_hot, and the two low tones showed a phase lead of 33 deg at the crossover, which the testbench rejects.
 
