@@ -36,7 +36,7 @@ xcbot sense VSS   sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ 0.65 pF
 * Error amplifier
 * ------------------------------------------------------------------------------
 * Symmetric OTA into the hold capacitor. Below the set point it pulls hold
-* up to VRECT, which turns the fast path fully off.
+* up to the ceiling, where the fast path idles at its onset.
 xin_ref   pref  VREF  tail  VSS   sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak inversion
 xin_sense psen  sense tail  VSS   sky130_fd_pr__nfet_01v8     w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdio_ref  pref  pref  VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt for headroom at low VRECT
@@ -52,7 +52,7 @@ xhold hold VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, eight times the fas
 * ------------------------------------------------------------------------------
 * Every pull-up of hold passes a diode of the fast device's type and length,
 * so below the set point hold rests one fast-device Vsg under VRECT and the
-* fast path idles at its onset, near ten times the floor sink's current.
+* fast path idles at its onset, about thirteen times the diode's current.
 * A rise of VRECT from any level then reaches the shunt gate at once.
 xceil   up    hold  hold  VRECT sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54  $ 3/4 of the fast device, whose larger Vds raises its current tenfold
 
@@ -61,7 +61,7 @@ xceil   up    hold  hold  VRECT sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=24 ad=17
 * ------------------------------------------------------------------------------
 * The reference side's current outweighs twelve times the sense side's once
 * VRECT is about 0.1 V below the set point. It then charges the far node
-* over about 300 ns, which the carrier troughs never last, and a weak
+* over at least 300 ns, which the carrier troughs never last, and a weak
 * pull-up lifts hold to its ceiling, so the shunts let go and the fast path
 * stays at its onset. The pull-up is held to a few tenths of a uA, so that a
 * rise of VRECT still outruns hold.
@@ -84,7 +84,7 @@ xcarm    armed  VSS    sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, about 20 
 * Hold floor
 * ------------------------------------------------------------------------------
 * A follower of VREF keeps hold at or above VREF less one Vgs. It charges
-* the hold capacitor within nanoseconds at field-on, so the fast path is
+* the hold capacitor within about 0.2 us at field-on, so the fast path is
 * armed near 1.5 V before the amplifier has settled. The 100 kohm keeps the
 * follower from rectifying the carrier ripple that the fast device couples
 * onto hold.
