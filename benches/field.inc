@@ -6,14 +6,17 @@
 * 13.56 MHz) and 275.5 pF in series. The two sides have opposite polarity and
 * meet at the floating centre tap. The envelope rises linearly from ton over
 * trise and holds at amp. It can move to amp2 at tstep and back to amp at
-* tback, each over tstep_rise.
+* tback, each over tstep_rise, and once more at tstep2 and tback2.
 
 .subckt field LA LB VSS params: amp=0.85 ton=0 trise=1u amp2=-1 tstep=1 tback=1 tstep_rise=1u
++ tstep2=1 tback2=1
 
 * envelope
 benv env VSS v = 'amp*min(max((time-ton)/trise, 0), 1)
 +               + (amp2 < 0 ? 0 : (amp2-amp)*(min(max((time-tstep)/tstep_rise, 0), 1)
-+                                             - min(max((time-tback)/tstep_rise, 0), 1)))'
++                                             - min(max((time-tback)/tstep_rise, 0), 1)
++                                             + min(max((time-tstep2)/tstep_rise, 0), 1)
++                                             - min(max((time-tback2)/tstep_rise, 0), 1)))'
 
 * side A
 bsrc_a  src_a ct  v = 'v(env)*sin(6.283185307179586*13.56e6*time)'
