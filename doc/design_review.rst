@@ -420,12 +420,12 @@ mismatch, belongs with the LDO's line steps and is not taken up here.
      - Serious
      - The let-go acts about 0.13 V below the set point at tt (0.16 V at
        ff_hot), after a filter node that takes at least 300 ns, and only
-       within about 20 us of VRECT having come near the set point, so
-       field-on keeps the hold floor. Its pull-up is held to a few tenths of
-       a uA, so that a rise still outruns hold. In the field_change runs the
-       shunts let go on VRECT's fall first (gate under 40 mV at 1.57 V in the
-       light range, 1.37 V in the heavy range, tt), and the let-go lifts hold
-       1.1 to 1.5 us later.
+       after VRECT has come near the set point, for about 1.5 us (tt) once
+       it has left it (row 41), so field-on keeps the hold floor. Its
+       pull-up is held to a few tenths of a uA, so that a rise still outruns
+       hold. In the field_change runs the shunts let go on VRECT's fall
+       first (gate under 40 mV at 1.57 V in the light range, 1.37 V in the
+       heavy range, tt).
      - field_change, clamp and limiter_carrier_margin.
    * - 39
      - limiter_leakage becomes a mismatch row with its budget spent.
@@ -440,10 +440,25 @@ mismatch, belongs with the LDO's line steps and is not taken up here.
      - Serious
      - One coil shunt from coil end to coil end takes the coil current, the
        VRECT shunt is cut to 80 um, and the fast path's load is 5.7 kohm.
-       Both excursions are within 0.24 V; 2.00 to 2.05 V stays across the
+       Both excursions are within 0.24 V; 2.00 to 2.06 V stays across the
        coil ends, against 1.95 V, after three recorded attempts.
      - field_change_coil (missed, signoff/pending), field_change_over_rect
        and field_change_under_vss.
+
+.. list-table:: Finding after the fourth landing
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - No-load rise after a clamp and a range change peaked 1.97 V.
+     - Minor
+     - Let-go memory cut from 20 us to 1.5 us.
+     - field_change_noload_clamp at every corner.
 
 6. Changes to the architecture
 ------------------------------
@@ -493,9 +508,9 @@ was checked by the runs named in its row, not by a separate review.
 ---------
 
 The state of every row is the results table of the README, from the whole
-sign-off run named there (commit a11e3b1, the doubler's rows on its extracted
+sign-off run named there (commit 9cb13be, the doubler's rows on its extracted
 core, the limiter and the other blocks from their schematics). In brief, for
-rows 18 to 27: field_loss is missed at 1.0635 V (ff_hot) after four recorded
+rows 18 to 27: field_loss is missed at 1.0636 V (ff_hot) after four recorded
 attempts; brownout, reset_held at every amplitude and range, clamp at heavy =
 1, clamp_step_running and limiter_carrier_margin are met; light_efficiency is
 met with its worst at ff_hot; rect_voltage is printed unmet and the locked
@@ -507,8 +522,9 @@ range is withdrawn, and its attempt and analysis are recorded; the regulation
 rows hold at fs and -40 C. For rows 35 to 40: field_change_clamp,
 field_change_over_rect, field_change_under_vss and limiter_leakage_mismatch
 are met at every corner in both ranges; field_change_coil is missed at
-2.054 V after three recorded attempts; the rise from just below the set point
-and the LDO's part of the field change are listed in signoff/pending. Rows 1
+2.056 V after three recorded attempts; the rise from just below the set point
+and the LDO's part of the field change are listed in signoff/pending. Row 41:
+field_change_noload_clamp is met at every corner (at most 1.925 V). Rows 1
 to 17 and the cases of section 2 keep the state given in the README's table;
 case 3 of section 2 is covered by limiter_carrier_margin and
 clamp_step_running.

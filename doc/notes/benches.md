@@ -245,3 +245,9 @@ The clamped window is the last 10 carrier periods before the fall, and the clamp
 The carrier and field-step testbenches took at least 0.2 mA out of the doubler as their sign that the limiter clamps. With the coil shunt from coil end to coil end, the coil current is taken before it reaches the bridge, and at 1.3 V per side the doubler delivered 0.14 to 0.19 mA while the shunts carried about 4 mA, so both testbenches refused runs in which the limiter did clamp (`signoff sim signoff/gratwin.toml field_step --corner ss_cold --at amp=1.3 --at heavy=0,1`, schematic). Both now add the coil shunt's current, the mean of its magnitude across the shunt's 0.2 ohm drain strap, to the doubler's output.
 
 The light range's carrier loop then crossed over near 1.2 MHz at 1.3 V per side, below the lowest of the nine tones (2.71 MHz), and the testbench found no crossover. Two tones at 2 and 3 bins of carrier/30 were added below it. They lie 2 and 3 bins from the carrier's DC, so the drift of VRECT in the window leaks into them, and with the window at 4 us, where VRECT was still climbing to the set point, they showed a phase lead of 33 deg at ff_hot. The light range's onset window now starts at 6 us, once the clamp has settled.
+
+## 17 No-load field rise after a range change
+
+The field_change_noload testbench runs the whole front end with no load on VOUT from field-on at 0.85 V per side (1 us ramp, light range). The field rises to 2.0 V per side at 20 us over 1 us, holds 4 us and falls back over 1 us. RANGE goes high at 29 us from an inverter powered from VOUT, and the field rises again at 32 us and holds to the end of the run at 35.5 us. The row field_change_noload_clamp judges VRECT's peak over the second rise. Between 30 us and the rise, reset must stay released and SEL high, and VRECT's mean over the last 15 carrier periods before the rise must move by at most 10 mV from the 15 before; otherwise the testbench prints an error and no figure. The time step is at most 0.25 ns.
+
+The first cut required the clamp to settle within 10 mV over the last 10 carrier periods of the run, so that the peak lay inside it. With the field held, the amplifier brings the clamp from the fast path's level down to its set point over several microseconds, and at tt VRECT still fell by 58 mV over those periods (`signoff sim signoff/gratwin.toml field_change_noload --corner tt`, schematic limiter, on 69ab145 with the testbench). Since VRECT only falls once the peak has passed, the testbench now errors only when VRECT's mean rises by more than 10 mV over the last 10 periods.

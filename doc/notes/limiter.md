@@ -10,7 +10,7 @@ The DC level is set by a slow loop. A 0.70 divider of VRECT, compensated by MIM 
 
 A follower of VREF puts a floor under hold (VREF less one low-threshold Vgs, behind 100 kohm). At field-on it charges the hold capacitor within about 0.2 us, so the fast path is armed with its onset near 1.5 V before the OTA has moved. With VREF absent the floor and the OTA both release hold towards VSS, the fast path turns fully on and VRECT is held well under 1 V. The OTA and the floor take their bias from a 12 Mohm resistor on VRECT, so nothing depends on the bias block.
 
-A let-go lifts hold back to its ceiling once VRECT has stayed about 0.1 V below the set point. A current comparator of the OTA's two sides (the reference side against twelve times the sense side) charges a filter node over at least 300 ns, which the carrier troughs never last, and longer just past the threshold, and a pull-up of a few tenths of a uA then lifts hold, so that a rise of VRECT still outruns it. The let-go is armed by a memory node for about 20 us each time VRECT comes near the set point. At field-on it is therefore off, and hold keeps the floor that arms the fast path. A memory node rather than a latch keeps every DC solution unique, since a latch's operating point landed at its metastable point in one of two runs (section 7).
+A let-go lifts hold back to its ceiling once VRECT has stayed about 0.1 V below the set point. A current comparator of the OTA's two sides (the reference side against twelve times the sense side) charges a filter node over at least 300 ns, which the carrier troughs never last, and longer just past the threshold, and a pull-up of a few tenths of a uA then lifts hold, so that a rise of VRECT still outruns it. The let-go is armed by a memory node each time VRECT comes near the set point, and once VRECT has left the set point the memory lasts about 1.5 us at tt, about as long as the let-go takes to act, so an armed let-go does not lift hold through a later rise. At field-on the let-go is off, and hold keeps the floor that arms the fast path. A memory node rather than a latch keeps every DC solution unique, since a latch's operating point landed at its metastable point in one of two runs (section 7).
 
 The cell is split into limiter_sense and limiter_shunt, so that the limiter_loop testbench can open the loop at the shunt gate, and the sense half takes its supply through a 0 V source of its own for the carrier testbench. Its pins are given in the following table.
 
@@ -41,24 +41,26 @@ The cell is drawn below. Device sizes and their reasons are in the netlist.
 
 The field_change testbench starts settled at 0.85 V per side with the range's load, raises the field to 2.0 V per side with 1 us edges, holds it for 4 us after the rise and lowers it again (benches note, section 15). Before the ceiling the amplifier had pulled hold up to about 20 mV under VRECT, which disarmed the fast path, and the rise peaked VRECT at 2.26 V (tt), 2.41 V (ss_cold) and 2.11 V (ff_hot) in the heavy range and 2.40 V in the light range at tt. With the ceiling the fast path idles at its onset at the running level, and the clamp acts within the fast path's open-loop span of 0.4 to 0.45 V of that level.
 
-The figures of the whole run of `.ci/run` on a fresh clone of commit a11e3b1 (schematic limiter, extracted doubler core) are given in the following table. The peak is taken over the rise, hold and fall, and the clamped level and the coil-end figures over the last 10 carrier periods before the fall.
+The figures of the whole run of `.ci/run` on a fresh clone of commit 9cb13be (schematic limiter, extracted doubler core) are given in the following table. The peak is taken over the rise, hold and fall, and the clamped level and the coil-end figures over the last 10 carrier periods before the fall.
 
 | Corner | Range | VRECT before the rise | Peak | Clamped level | Across the coil ends | Above VRECT | Below VSS |
 |---|---|---|---|---|---|---|---|
 | tt | light | 1.367 V | 1.866 V | 1.709 V | 2.023 V | 0.095 V | 0.219 V |
-| tt | heavy | 1.232 V | 1.833 V | 1.710 V | 2.054 V | 0.236 V | 0.212 V |
+| tt | heavy | 1.232 V | 1.833 V | 1.710 V | 2.056 V | 0.222 V | 0.208 V |
 | ss_cold | light | 1.406 V | 1.852 V | 1.713 V | 2.002 V | 0.090 V | 0.198 V |
-| ss_cold | heavy | 1.239 V | 1.837 V | 1.717 V | 2.027 V | 0.169 V | 0.215 V |
+| ss_cold | heavy | 1.239 V | 1.837 V | 1.717 V | 2.024 V | 0.169 V | 0.217 V |
 | ff_hot | light | 1.331 V | 1.866 V | 1.709 V | 2.044 V | 0.101 V | 0.234 V |
-| ff_hot | heavy | 1.215 V | 1.832 V | 1.710 V | 2.008 V | 0.207 V | 0.159 V |
+| ff_hot | heavy | 1.215 V | 1.832 V | 1.710 V | 2.008 V | 0.204 V | 0.159 V |
+
+With no load, a rise that comes 6 us after a clamp and 3 us after a change to the heavy range (field_change_noload, benches note section 17) starts with VRECT at 1.30 to 1.32 V and peaks at 1.924 V (tt), 1.900 V (ss_cold) and 1.925 V (ff_hot) in the same run, and at 1.927 V (ss and 85 C) and 1.902 V (ff and -40 C) in crossing runs of the same commit. In this case the fall of VRECT at the range change leaves hold above its resting level (section 8), and with the let-go's earlier memory of about 20 us the let-go also lifted hold through the rise (note "No-load field rise after a range change").
 
 Because the span counts from the running level, a rise from just below the set point lands higher. From 1.15 V per side in the heavy range (VRECT 1.62 to 1.65 V) the same rise peaks at 2.008, 1.977 and 2.002 V at tt, ss_cold and ff_hot, and from 1.0 V per side in the light range at 1.935 V at tt (work copy of field_change started at 1.62 V, commit f70643d). A pull-down of hold of at least 0.3 V/us above the set point would answer this case, but the amplifier's tens of nA only react about 200 ns after the crossing, and a faster detector needs more bias than the leakage budget of section 4 leaves. The case is listed in signoff/pending.
 
-The shunts let go as VRECT falls. With hold near 0.80 V while clamping, the shunt gate is under 40 mV once VRECT has fallen to about 1.57 V in the light range and 1.37 V in the heavy range (tt, the run of the table above, with the limiter's nodes saved in a rerun of its own deck), so in both ranges the shunts let go on VRECT's fall before the let-go has acted. The let-go then lifts hold to its ceiling about 1.1 us (light) and 1.5 us (heavy) after VRECT has passed its threshold, which leaves the fast path at its onset for the next rise. The threshold is a ratio of weak-inversion currents, about 0.13 V under the set point at tt by that ratio, and it moves with temperature. At ff_hot limiter_leak's 1.55 V, 0.16 V under that corner's set point, sits at it (section 4). The amplifier's own offset moves the set point and the threshold together. The let-go's filter node charges with the margin past the threshold, so just past it the let-go takes over a microsecond.
+The shunts let go as VRECT falls. With hold near 0.80 V while clamping, the shunt gate is under 40 mV once VRECT has fallen to about 1.57 V in the light range and 1.37 V in the heavy range (tt, the run of the table above, with the limiter's nodes saved in a rerun of its own deck), so in both ranges the shunts let go on VRECT's fall before the let-go has acted. Far below the set point the amplifier already holds the ceiling diode's anode at VRECT, so the let-go adds nothing there, and hold comes back up only as fast as the ceiling diode's current, which falls exponentially as hold nears its resting level. In the heavy range at tt hold stands 32 mV under its level before the rise at the end of the run, about 1 us after VRECT has settled at 1.23 V (work copy of the limiter as it is now, field_change rerun with its nodes saved), so the fast path is armed more than before the rise. The threshold is a ratio of weak-inversion currents, about 0.13 V under the set point at tt by that ratio, and it moves with temperature. At ff_hot limiter_leak's 1.55 V, 0.16 V under that corner's set point, sits at it (section 4). The amplifier's own offset moves the set point and the threshold together. The let-go's filter node charges with the margin past the threshold, so just past it the let-go takes over a microsecond.
 
 ## 3 Coil ends while clamping
 
-While the limiter clamps, the voltage across the coil ends is the clamped VRECT plus both coil ends' excursions. With the VRECT shunt at 200 um and shunts of 400 um from each coil end to VSS, the light range's high coil end sat 0.72 V above VRECT, because the VRECT shunt's current had to pass the 700 ohm light segment. The coil shunt from coil end to coil end now takes the coil current, and the VRECT shunt carries about 0.1 mA at the clamp's gate level. Both excursions are within 0.24 V at every corner in both ranges (section 2). The voltage across the coil ends is 2.00 to 2.05 V against 1.95 V, and three attempts are recorded ("Clamped coil ends, attempt 1" to "attempt 3"). In the heavy range the latch holds for about 5 ns after each current reversal and returns about 20 mA from VRECT, which dips 80 mV, and the fast path then turns the shunts off just as the coil current needs them. A lower set point helps directly but costs limiter_leakage its margin (attempt 3).
+While the limiter clamps, the voltage across the coil ends is the clamped VRECT plus both coil ends' excursions. With the VRECT shunt at 200 um and shunts of 400 um from each coil end to VSS, the light range's high coil end sat 0.72 V above VRECT, because the VRECT shunt's current had to pass the 700 ohm light segment. The coil shunt from coil end to coil end now takes the coil current, and the VRECT shunt carries about 0.1 mA at the clamp's gate level. Both excursions are within 0.24 V at every corner in both ranges (section 2). The voltage across the coil ends is 2.00 to 2.06 V against 1.95 V, and three attempts are recorded ("Clamped coil ends, attempt 1" to "attempt 3"). In the heavy range the latch holds for about 5 ns after each current reversal and returns about 20 mA from VRECT, which dips 80 mV, and the fast path then turns the shunts off just as the coil current needs them. A lower set point helps directly but costs limiter_leakage its margin (attempt 3).
 
 ## 4 Leakage budget
 
@@ -73,7 +75,7 @@ The limiter's current with VRECT forced at 1.55 V and the coil ends latched (lim
 | VRECT shunt | 0.01 uA | nfet_01v8_lvt, 80 um |
 | Total | 0.89 uA | limit 1 uA |
 
-At tt and ss_cold the total is 0.52 and 0.41 uA, and the let-go is not at its threshold there. Under 30 mismatch samples at every corner (row limiter_leakage_mismatch) the largest is 0.906 uA at ff_hot (the whole run on a11e3b1, which gave the same 0.522, 0.409 and 0.890 uA at the corners). The margin left is about 0.1 uA, so a further bias in this cell needs a part of this budget given back first.
+At tt and ss_cold the total is 0.52 and 0.41 uA, and the let-go is not at its threshold there. Under 30 mismatch samples at every corner (row limiter_leakage_mismatch) the largest is 0.906 uA at ff_hot (the whole run on 9cb13be, which gave 0.409 uA at ss_cold and 0.890 uA at ff_hot). The margin left is about 0.1 uA, so a further bias in this cell needs a part of this budget given back first.
 
 ## 5 Loop margin
 
@@ -143,6 +145,8 @@ The clamp current is the doubler's output plus the coil shunt's current, which n
 
 **Coil-end shunts to VSS beside the coil shunt.** Shunts of 400 um from each coil end to VSS held the low end near VSS and made the coil shunt a hard current sink, so the bridge took the crest of the coil current and the high end rose 0.42 to 0.48 V above VRECT (2.26 to 2.31 V across). They were dropped.
 
+**Let-go armed through a later rise.** With a memory of about 20 us, the let-go armed by a clamp lifted hold through a rise 6 us later, and with no load a rise after a change to the heavy range peaked VRECT at 1.9393 to 1.9683 V. The memory now lasts about 1.5 us; the case, its cause and the changes that were tried are in the note "No-load field rise after a range change".
+
 The failures of the earlier cell follow.
 
 **Loop unstable at 25 mA (first design).** The first limiter compared the divided VRECT with VREF in weak inversion and drove the shunt through two mirrors. Each stage put a pole below 20 MHz, the loop crossed over near 6 MHz with 235 degrees of phase shift, and VRECT relaxed at the carrier rate with 0.4 to 0.9 V of ripple and peaks of 2.2 V. An ideal shunt of 0.5 A/V above 1.7 V in the same clamp deck held VRECT at 1.737 V, so the fix was a fast proportional path with the accurate loop kept for the DC level. That is the present design.
@@ -169,4 +173,4 @@ The failures of the earlier cell follow.
 
 ## 8 Not done
 
-The pull-down of hold above the set point (section 2) is not built, and the rise from just below the set point is listed. The coil ends still see 2.00 to 2.05 V while clamping (section 3). The field-on stress rows (coil_stress, coil_over_rect, coil_under_vss) are set in the first microsecond, before the limiter has a gate, and the coil shunt, which conducts no current below VSS as the shunts to VSS did, raised the excursion below VSS at field-on from 0.70 to 0.83 V at ss_cold. The new limiter has no crossing-corner runs.
+The pull-down of hold above the set point (section 2) is not built, and the rise from just below the set point is listed. Below the set point hold does not follow a fall of VRECT: only the floor sink of about 5 nA pulls it down, and after the fall of 0.17 V at a range change it stays above its resting level for several microseconds (note "No-load field rise after a range change", sections 2 and 5). The coil ends still see 2.00 to 2.06 V while clamping (section 3). The field-on stress rows (coil_stress, coil_over_rect, coil_under_vss) are set in the first microsecond, before the limiter has a gate, and the coil shunt, which conducts no current below VSS as the shunts to VSS did, raised the excursion below VSS at field-on from 0.70 to 0.83 V at ss_cold. Of the limiter's testbenches only field_change_noload has been run at crossed corners (ss and 85 C, ff and -40 C, section 2).
