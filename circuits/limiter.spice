@@ -75,10 +75,10 @@ xletgo   up     lg_g   VRECT VRECT sky130_fd_pr__pfet_01v8     w=0.42 l=20 nf=1 
 
 * The let-go is armed each time VRECT comes near the set point, so that at
 * field-on hold keeps the floor that arms the fast path. Once VRECT has left
-* the set point the memory lasts about 1.5 us (tt), as long as the let-go
-* takes to lift hold, so that an armed let-go no longer lifts hold through
-* a later rise of VRECT. A memory node rather than a latch keeps every DC
-* solution unique.
+* the set point the memory lasts about 1.5 us (tt), about as long as the
+* let-go took to act after a clamp in the field_change runs, so that an armed
+* let-go no longer lifts hold through a later rise of VRECT. A memory node
+* rather than a latch keeps every DC solution unique.
 xarm_chg armed  far    VRECT VRECT sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ charges the memory within tens of ns
 xarm_lk  armed  bias_n VSS   VSS   sky130_fd_pr__nfet_01v8     w=1    l=20  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a fifth of a bias current
 xcarm    armed  VSS    sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5  $ 25 fF, about 1.5 us of memory at a fifth of a bias current
