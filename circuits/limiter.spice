@@ -105,6 +105,33 @@ xfast GATE hold VRECT VRECT sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=32 ad=23.2 a
 xrgate GATE VSS VSS sky130_fd_pr__res_high_po w=1 l=15  $ 5.7 kohm, gain for the light range's loop
 cw_gate GATE VSS 30f  $ gate wiring, estimated
 
+* ------------------------------------------------------------------------------
+* Hold return
+* ------------------------------------------------------------------------------
+* Below the set point the amplifier, the ceiling and the let-go only pull hold
+* up, and the floor sink's few nA alone would bring it down after a fall of
+* VRECT, which left the fast path short of its onset for several us. A
+* replica of the ceiling diode at the fast device's length compares VRECT
+* less hold with the resting Vsg. At rest four times its current outweighs
+* the reference by 1.8 to 3 (tt, ff_hot), so the return turns on once hold
+* stands about 20 mV above its resting level, within about 1 us of a fall,
+* and pulls hold down at about 60 mV/us. While clamping hold lies far under
+* that level, and near the set point the reference side's current fades, so
+* the return leaves hold to the amplifier.
+xret_rep  ret_m  hold   VRECT  VRECT sky130_fd_pr__pfet_01v8     w=20   l=0.25 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74  $ a sixth of the ceiling in its fingers, small so that a rise couples little onto hold
+xret_md   ret_m  ret_m  VSS    VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.5  nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ short, so the mirror follows a fall within about 1 us
+xret_mo   ret_y  ret_m  VSS    VSS   sky130_fd_pr__nfet_01v8     w=4    l=0.5  nf=4 ad=0.58 as=0.87 pd=5.16  ps=7.74   $ four times the replica, equal fingers
+xret_pu1  ret_p1 pref   VRECT  VRECT sky130_fd_pr__pfet_01v8_lvt w=1    l=1    nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ eight reference-side units in series, about a tenth of a tail current
+xret_pu2  ret_p2 pref   ret_p1 VRECT sky130_fd_pr__pfet_01v8_lvt w=1    l=1    nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xret_pu3  ret_p3 pref   ret_p2 VRECT sky130_fd_pr__pfet_01v8_lvt w=1    l=1    nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xret_pu4  ret_p4 pref   ret_p3 VRECT sky130_fd_pr__pfet_01v8_lvt w=1    l=1    nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xret_pu5  ret_p5 pref   ret_p4 VRECT sky130_fd_pr__pfet_01v8_lvt w=1    l=1    nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xret_pu6  ret_p6 pref   ret_p5 VRECT sky130_fd_pr__pfet_01v8_lvt w=1    l=1    nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xret_pu7  ret_p7 pref   ret_p6 VRECT sky130_fd_pr__pfet_01v8_lvt w=1    l=1    nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xret_pu8  ret_y  pref   ret_p7 VRECT sky130_fd_pr__pfet_01v8_lvt w=1    l=1    nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xret_sw   hold   ret_y  ret_d  VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42  ps=1.42   $ small gate, so the comparison node moves fast
+xret_lim  ret_d  bias_n VSS    VSS   sky130_fd_pr__nfet_01v8     w=2    l=4    nf=2 ad=0.29 as=0.58 pd=2.58  ps=5.16   $ two bias currents, about 60 mV/us on the 2 pF hold
+
 .ends limiter_sense
 
 .subckt limiter_shunt VRECT GATE LA LB VSS

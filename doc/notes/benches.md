@@ -251,3 +251,9 @@ The light range's carrier loop then crossed over near 1.2 MHz at 1.3 V per side,
 The field_change_noload testbench runs the whole front end with no load on VOUT from field-on at 0.85 V per side (1 us ramp, light range). The field rises to 2.0 V per side at 20 us over 1 us, holds 4 us and falls back over 1 us. RANGE goes high at 29 us from an inverter powered from VOUT, and the field rises again at 32 us and holds to the end of the run at 35.5 us. The row field_change_noload_clamp judges VRECT's peak over the second rise. Between 30 us and the rise, reset must stay released and SEL high, and VRECT's mean over the last 15 carrier periods before the rise must move by at most 10 mV from the 15 before; otherwise the testbench prints an error and no figure. The time step is at most 0.25 ns.
 
 The first cut required the clamp to settle within 10 mV over the last 10 carrier periods of the run, so that the peak lay inside it. With the field held, the amplifier brings the clamp from the fast path's level down to its set point over several microseconds, and at tt VRECT still fell by 58 mV over those periods (`signoff sim signoff/gratwin.toml field_change_noload --corner tt`, schematic limiter, on 69ab145 with the testbench). Since VRECT only falls once the peak has passed, the testbench now errors only when VRECT's mean rises by more than 10 mV over the last 10 periods.
+
+## 18 No-load field step after a range change
+
+The range_step_noload testbench runs the whole front end with no load on VOUT from field-on at 0.85 V per side (1 us ramp, light range). RANGE goes high at 20 us from an inverter powered from VOUT, and VRECT falls from about 1.44 to 1.30 V. At 26 us the field steps to 2.0 V per side in 1 ns, as in the clamp testbench's step, and holds to the end of the run at 30 us. The row range_step_noload_clamp judges VRECT's peak over the step. The checks of the start and the end are those of section 17: reset released and SEL high from 21 us to the step, VRECT's mean over the last 15 carrier periods before the step within 10 mV of the 15 before, and no rise of more than 10 mV over the last 10 periods. Otherwise the testbench prints an error and no figure. The time step is at most 0.25 ns.
+
+The step is 1 ns, because after a 1 us edge the amplifier has time to pull hold down once VRECT passes the set point, while after a step the peak comes about 0.23 us later, before the amplifier acts. field_change_noload, with 1 us edges, met its row while this case missed (limiter note, section 2).
