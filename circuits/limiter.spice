@@ -109,15 +109,16 @@ cw_gate GATE VSS 30f  $ gate wiring, estimated
 * Hold return
 * ------------------------------------------------------------------------------
 * Below the set point the amplifier, the ceiling and the let-go only pull hold
-* up, and the floor sink's few nA alone would bring it down after a fall of
-* VRECT, which left the fast path short of its onset for several us. A
-* replica of the ceiling diode at the fast device's length compares VRECT
-* less hold with the resting Vsg. At rest four times its current outweighs
-* the reference by 1.8 to 3 (tt, ff_hot), so the return turns on once hold
-* stands about 20 mV above its resting level, within about 1 us of a fall,
-* and pulls hold down at about 60 mV/us. While clamping hold lies far under
-* that level, and near the set point the reference side's current fades, so
-* the return leaves hold to the amplifier.
+* up, so after a fall of VRECT the floor sink's few nA alone would bring hold
+* back to its resting level, over several us, with the fast path short of its
+* onset meanwhile. A replica of the ceiling diode at the fast device's length
+* compares VRECT less hold with the resting Vsg. At rest between 1.30 and
+* 1.44 V four times its current outweighs the reference by 1.8 to 3 (tt,
+* ff_hot), so the return turns on once hold stands about 20 mV above its
+* resting level, within about 1 us of a fall, and pulls hold down at about
+* 60 mV/us. While clamping hold lies far under that level, and near the set
+* point the reference side's current fades, so the return leaves hold to the
+* amplifier.
 xret_rep  ret_m  hold   VRECT  VRECT sky130_fd_pr__pfet_01v8     w=20   l=0.25 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74  $ a sixth of the ceiling in its fingers, small so that a rise couples little onto hold
 xret_md   ret_m  ret_m  VSS    VSS   sky130_fd_pr__nfet_01v8     w=1    l=0.5  nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ short, so the mirror follows a fall within about 1 us
 xret_mo   ret_y  ret_m  VSS    VSS   sky130_fd_pr__nfet_01v8     w=4    l=0.5  nf=4 ad=0.58 as=0.87 pd=5.16  ps=7.74   $ four times the replica, equal fingers

@@ -445,7 +445,7 @@ mismatch, belongs with the LDO's line steps and is not taken up here.
      - field_change_coil (missed, signoff/pending), field_change_over_rect
        and field_change_under_vss.
 
-.. list-table:: Finding after the fourth landing
+.. list-table:: Findings after the later landings
    :header-rows: 1
    :widths: 4 30 8 30 28
 
@@ -459,6 +459,12 @@ mismatch, belongs with the LDO's line steps and is not taken up here.
      - Minor
      - Let-go memory cut from 20 us to 1.5 us.
      - field_change_noload_clamp at every corner.
+   * - 42
+     - No-load field step 6 us after a range change peaked 1.96 V.
+     - Minor
+     - A hold return pulls hold back to its resting level within a few us
+       of a fall of VRECT.
+     - range_step_noload_clamp at every corner.
 
 6. Changes to the architecture
 ------------------------------
@@ -508,9 +514,9 @@ was checked by the runs named in its row, not by a separate review.
 ---------
 
 The state of every row is the results table of the README, from the whole
-sign-off run named there (commit 9cb13be, the doubler's rows on its extracted
+sign-off run named there (commit fcbbe0d, the doubler's rows on its extracted
 core, the limiter and the other blocks from their schematics). In brief, for
-rows 18 to 27: field_loss is missed at 1.0636 V (ff_hot) after four recorded
+rows 18 to 27: field_loss is missed at 1.0635 V (ff_hot) after four recorded
 attempts; brownout, reset_held at every amplitude and range, clamp at heavy =
 1, clamp_step_running and limiter_carrier_margin are met; light_efficiency is
 met with its worst at ff_hot; rect_voltage is printed unmet and the locked
@@ -522,9 +528,10 @@ range is withdrawn, and its attempt and analysis are recorded; the regulation
 rows hold at fs and -40 C. For rows 35 to 40: field_change_clamp,
 field_change_over_rect, field_change_under_vss and limiter_leakage_mismatch
 are met at every corner in both ranges; field_change_coil is missed at
-2.056 V after three recorded attempts; the rise from just below the set point
+2.055 V after three recorded attempts; the rise from just below the set point
 and the LDO's part of the field change are listed in signoff/pending. Row 41:
-field_change_noload_clamp is met at every corner (at most 1.925 V). Rows 1
+field_change_noload_clamp is met at every corner (at most 1.896 V). Row 42:
+range_step_noload_clamp is met at every corner (at most 1.899 V). Rows 1
 to 17 and the cases of section 2 keep the state given in the README's table;
 case 3 of section 2 is covered by limiter_carrier_margin and
 clamp_step_running.

@@ -12,6 +12,8 @@ A follower of VREF puts a floor under hold (VREF less one low-threshold Vgs, beh
 
 A let-go lifts hold back to its ceiling once VRECT has stayed about 0.1 V below the set point. A current comparator of the OTA's two sides (the reference side against twelve times the sense side) charges a filter node over at least 300 ns, which the carrier troughs never last, and longer just past the threshold, and a pull-up of a few tenths of a uA then lifts hold, so that a rise of VRECT still outruns it. The let-go is armed by a memory node each time VRECT comes near the set point, and once VRECT has left the set point the memory lasts about 1.5 us at tt, about as long as the let-go takes to act, so an armed let-go does not lift hold through a later rise. At field-on the let-go is off, and hold keeps the floor that arms the fast path. A memory node rather than a latch keeps every DC solution unique, since a latch's operating point landed at its metastable point in one of two runs (section 7).
 
+A hold return brings hold back down after a fall of VRECT, which the amplifier, the ceiling and the let-go, all pulling hold up below the set point, cannot. A 20 um replica of the ceiling diode, gated by hold, is mirrored four times against about a tenth of a tail current from the amplifier's reference side. At rest the replica side outweighs the reference by 1.8 to 3 (tt and ff_hot, 1.30 to 1.44 V, limiter alone), so the return turns on once hold stands about 20 mV above its resting level, about 1 us after a fall, and pulls hold down with two bias currents, about 60 mV/us on the 2 pF hold. While clamping hold lies far under its resting level and the return is off, and near the set point the reference side's current fades, so the return leaves hold to the amplifier. The replica is small, so that a rise of VRECT couples little onto hold through its gate.
+
 The cell is split into limiter_sense and limiter_shunt, so that the limiter_loop testbench can open the loop at the shunt gate, and the sense half takes its supply through a 0 V source of its own for the carrier testbench. Its pins are given in the following table.
 
 | Pin | Function |
@@ -41,18 +43,20 @@ The cell is drawn below. Device sizes and their reasons are in the netlist.
 
 The field_change testbench starts settled at 0.85 V per side with the range's load, raises the field to 2.0 V per side with 1 us edges, holds it for 4 us after the rise and lowers it again (benches note, section 15). Before the ceiling the amplifier had pulled hold up to about 20 mV under VRECT, which disarmed the fast path, and the rise peaked VRECT at 2.26 V (tt), 2.41 V (ss_cold) and 2.11 V (ff_hot) in the heavy range and 2.40 V in the light range at tt. With the ceiling the fast path idles at its onset at the running level, and the clamp acts within the fast path's open-loop span of 0.4 to 0.45 V of that level.
 
-The figures of the whole run of `.ci/run` on a fresh clone of commit 9cb13be (schematic limiter, extracted doubler core) are given in the following table. The peak is taken over the rise, hold and fall, and the clamped level and the coil-end figures over the last 10 carrier periods before the fall.
+The figures of the whole run of `.ci/run` on a fresh clone of commit fcbbe0d (schematic limiter, extracted doubler core) are given in the following table. The peak is taken over the rise, hold and fall, and the clamped level and the coil-end figures over the last 10 carrier periods before the fall.
 
 | Corner | Range | VRECT before the rise | Peak | Clamped level | Across the coil ends | Above VRECT | Below VSS |
 |---|---|---|---|---|---|---|---|
-| tt | light | 1.367 V | 1.866 V | 1.709 V | 2.023 V | 0.095 V | 0.219 V |
-| tt | heavy | 1.232 V | 1.833 V | 1.710 V | 2.056 V | 0.222 V | 0.208 V |
-| ss_cold | light | 1.406 V | 1.852 V | 1.713 V | 2.002 V | 0.090 V | 0.198 V |
-| ss_cold | heavy | 1.239 V | 1.837 V | 1.717 V | 2.024 V | 0.169 V | 0.217 V |
-| ff_hot | light | 1.331 V | 1.866 V | 1.709 V | 2.044 V | 0.101 V | 0.234 V |
-| ff_hot | heavy | 1.215 V | 1.832 V | 1.710 V | 2.008 V | 0.204 V | 0.159 V |
+| tt | light | 1.367 V | 1.871 V | 1.709 V | 2.025 V | 0.095 V | 0.221 V |
+| tt | heavy | 1.232 V | 1.838 V | 1.710 V | 2.055 V | 0.226 V | 0.209 V |
+| ss_cold | light | 1.406 V | 1.855 V | 1.713 V | 2.004 V | 0.091 V | 0.200 V |
+| ss_cold | heavy | 1.239 V | 1.800 V | 1.717 V | 2.026 V | 0.172 V | 0.217 V |
+| ff_hot | light | 1.331 V | 1.871 V | 1.709 V | 2.047 V | 0.104 V | 0.236 V |
+| ff_hot | heavy | 1.215 V | 1.838 V | 1.710 V | 2.007 V | 0.206 V | 0.159 V |
 
-With no load, a rise that comes 6 us after a clamp and 3 us after a change to the heavy range (field_change_noload, benches note section 17) starts with VRECT at 1.30 to 1.32 V and peaks at 1.924 V (tt), 1.900 V (ss_cold) and 1.925 V (ff_hot) in the same run, and at 1.927 V (ss and 85 C) and 1.902 V (ff and -40 C) in crossing runs of the same commit. In this case the fall of VRECT at the range change leaves hold above its resting level (section 8), and with the let-go's earlier memory of about 20 us the let-go also lifted hold through the rise (note "No-load field rise after a range change").
+Against the run on 9cb13be, before the hold return, the peaks are 3 to 6 mV higher, as the return's replica couples part of VRECT's rise onto hold (with a 60 um replica and the return's switch taken out, the heavy range's peak at tt was 1.846 V against 1.833 V, work copy). At ss_cold in the heavy range the peak instead falls from 1.837 to 1.800 V: there the loaded start's 1.24 V lies under the 1.30 V below which the return is on at DC (section 8), which holds hold lower; that run's waveform was not examined.
+
+With no load, a rise that comes 6 us after a clamp and 3 us after a change to the heavy range (field_change_noload, benches note section 17) starts with VRECT at 1.30 to 1.32 V and peaks at 1.863 V (tt), 1.849 V (ss_cold) and 1.896 V (ff_hot) in the same run, and at 1.930 V (ss and 85 C) and 1.825 V (ff and -40 C) in crossing runs of the same commit. A step to 2.0 V per side in 1 ns, 6 us after a change to the heavy range (range_step_noload, benches note section 18), peaks at 1.867 V (tt), 1.832 V (ss_cold) and 1.899 V (ff_hot) in the same run, and at 1.896 V (ss and 85 C) and 1.847 V (ff and -40 C) in crossing runs. The fall of VRECT at the range change leaves hold above its resting level, and the hold return brings it back within about 3 us at tt; before it, the step peaked at 1.935 to 1.963 V. The field_change_noload sequence with its three changes made in 1 ns (work copy of that testbench on a work copy with the limiter of fcbbe0d) peaks at 1.862 V (tt), 1.942 V (ss and 85 C) and 1.826 V (ff and -40 C): its rise comes 3 us after the range change, so at ss and 85 C the return has not yet finished. The cases, their causes and the changes that were tried are in the note "No-load field rise after a range change".
 
 Because the span counts from the running level, a rise from just below the set point lands higher. From 1.15 V per side in the heavy range (VRECT 1.62 to 1.65 V) the same rise peaks at 2.008, 1.977 and 2.002 V at tt, ss_cold and ff_hot, and from 1.0 V per side in the light range at 1.935 V at tt (work copy of field_change started at 1.62 V, commit f70643d). A pull-down of hold of at least 0.3 V/us above the set point would answer this case, but the amplifier's tens of nA only react about 200 ns after the crossing, and a faster detector needs more bias than the leakage budget of section 4 leaves. The case is listed in signoff/pending.
 
@@ -64,18 +68,19 @@ While the limiter clamps, the voltage across the coil ends is the clamped VRECT 
 
 ## 4 Leakage budget
 
-The limiter's current with VRECT forced at 1.55 V and the coil ends latched (limiter_leak) is split below, at ff_hot, where it is largest. The parts come from the same operating point on commit 8f17125 (schematic): the fast path's current is the gate voltage over its 5.7 kohm, the shunts' currents are read at their meters and straps, and the let-go's share is the difference against a work copy whose let-go is never armed.
+The limiter's current with VRECT forced at 1.55 V and the coil ends latched (limiter_leak) is split below, at ff_hot, where it is largest. The parts come from the same operating point on commit 8f17125 (schematic): the fast path's current is the gate voltage over its 5.7 kohm, the shunts' currents are read at their meters and straps, and the let-go's share is the difference against a work copy whose let-go is never armed. The hold return's share is the difference of limiter_leak at ff_hot between commits fcbbe0d (0.918 uA) and 24b015b (0.890 uA), and the total is that of fcbbe0d.
 
 | Part | ff_hot | Notes |
 |---|---|---|
 | Divider, bias, amplifier and floor | 0.54 uA | 24 Mohm bias string, 14 Mohm divider, one tail current |
 | Fast path idling at the hold ceiling | 0.14 uA | about thirteen times the ceiling diode's current |
 | Let-go, armed and at its threshold | 0.14 uA | at 1.55 V the let-go sits at its threshold at ff_hot; 0 when not armed |
+| Hold return | 0.03 uA | reference and replica; limiter_leak on fcbbe0d against 24b015b |
 | Coil shunt, 1.55 V across it | 0.06 uA | nfet_01v8_lvt, 800 um |
 | VRECT shunt | 0.01 uA | nfet_01v8_lvt, 80 um |
-| Total | 0.89 uA | limit 1 uA |
+| Total | 0.92 uA | limit 1 uA |
 
-At tt and ss_cold the total is 0.52 and 0.41 uA, and the let-go is not at its threshold there. Under 30 mismatch samples at every corner (row limiter_leakage_mismatch) the largest is 0.906 uA at ff_hot (the whole run on 9cb13be, which gave 0.409 uA at ss_cold and 0.890 uA at ff_hot). The margin left is about 0.1 uA, so a further bias in this cell needs a part of this budget given back first.
+At tt and ss_cold the total is 0.54 and 0.42 uA, and the let-go is not at its threshold there. Under 30 mismatch samples at every corner (row limiter_leakage_mismatch) the largest is 0.936 uA at ff_hot (the whole run on fcbbe0d, whose nominal runs gave 0.541, 0.422 and 0.918 uA). The devices of the hold return come last in the cell, so the mismatch samples of the devices before them are drawn as on 24b015b, whose largest sample, the same sample 8, was 0.906 uA. The margin left is about 0.06 uA, so a further bias in this cell needs a part of this budget given back first.
 
 ## 5 Loop margin
 
@@ -145,6 +150,8 @@ The clamp current is the doubler's output plus the coil shunt's current, which n
 
 **Coil-end shunts to VSS beside the coil shunt.** Shunts of 400 um from each coil end to VSS held the low end near VSS and made the coil shunt a hard current sink, so the bridge took the crest of the coil current and the high end rose 0.42 to 0.48 V above VRECT (2.26 to 2.31 V across). They were dropped.
 
+**Hold left above its level after a fall.** With only the floor sink's 11 nA pulling hold down below the set point, a field step in 1 ns 6 us after a change to the heavy range at no load found hold 80 mV above its resting level and peaked VRECT at 1.9350 to 1.9629 V. The hold return of section 1 mends it; the case and the forms of the return that were tried are in the note "No-load field rise after a range change".
+
 **Let-go armed through a later rise.** With a memory of about 20 us, the let-go armed by a clamp lifted hold through a rise 6 us later, and with no load a rise after a change to the heavy range peaked VRECT at 1.9393 to 1.9683 V. The memory now lasts about 1.5 us; the case, its cause and the changes that were tried are in the note "No-load field rise after a range change".
 
 The failures of the earlier cell follow.
@@ -173,4 +180,4 @@ The failures of the earlier cell follow.
 
 ## 8 Not done
 
-The pull-down of hold above the set point (section 2) is not built, and the rise from just below the set point is listed. Below the set point hold does not follow a fall of VRECT: only the floor sink of about 5 nA pulls it down, and after the fall of 0.17 V at a range change it stays above its resting level for several microseconds (note "No-load field rise after a range change", sections 2 and 5). The coil ends still see 2.00 to 2.06 V while clamping (section 3). The field-on stress rows (coil_stress, coil_over_rect, coil_under_vss) are set in the first microsecond, before the limiter has a gate, and the coil shunt, which conducts no current below VSS as the shunts to VSS did, raised the excursion below VSS at field-on from 0.70 to 0.83 V at ss_cold. Of the limiter's testbenches only field_change_noload has been run at crossed corners (ss and 85 C, ff and -40 C, section 2).
+The pull-down of hold above the set point (section 2) is not built, and the rise from just below the set point is listed. At ss_cold below about 1.30 V, where the floor sets hold, the hold return is on at DC and pulls against the floor, adding about 0.1 uA at 1.20 V (note "No-load field rise after a range change", section 5). The coil ends still see 2.00 to 2.06 V while clamping (section 3). The field-on stress rows (coil_stress, coil_over_rect, coil_under_vss) are set in the first microsecond, before the limiter has a gate, and the coil shunt, which conducts no current below VSS as the shunts to VSS did, raised the excursion below VSS at field-on from 0.70 to 0.83 V at ss_cold. Of the limiter's testbenches only field_change_noload and range_step_noload have been run at crossed corners (ss and 85 C, ff and -40 C, section 2).
